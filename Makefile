@@ -1,0 +1,50 @@
+# kalagewatch
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOGIC := rtl/kw_ctrl.sv
+
+.PHONY: all netlists top calibrate unit logic signoff test clean
+
+all: netlists top
+
+netlists: $(NETLISTS)
+
+# xschem needs a user folder even under an empty HOME
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@echo "netlist $<"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' $< >/dev/null
+	@test -s $@ && grep -q '^\.subckt' $@
+
+# Whole circuit at tt: fresh and 50 mV aged measurements with the logic in the loop
+top: netlists
+	signoff sim signoff/kalagewatch.toml top --corner tt | tee build/top_tt.txt
+	@grep -E '^top tt:' build/top_tt.txt | tr ',' '\n' | grep -E 'fresh_count|aged_count|delta|reading_mv|errors'
+
+calibrate: netlists
+	$(PYTHON) scripts/calibrate.py
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	@mkdir -p build/tb
+	iverilog -g2012 -Wall -o build/tb/kw_ctrl_tb $(LOGIC) tb/kw_ctrl_tb.sv
+	vvp -n build/tb/kw_ctrl_tb | tee build/tb/kw_ctrl_tb.log
+	@grep -Eq '^[0-9]+ passed, 0 failed$$' build/tb/kw_ctrl_tb.log
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: unit logic signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,80 @@
+* kalagewatch channel stimulus
+
+* supplies
+vdda vdda 0 {vdda}
+vddm vddm_dc 0 {vdd}
+vripple vddm vddm_dc sin(0 0 10meg 0 0 0)
+vddd vddd 0 {vdd}
+
+* counter input load
+cvco_load vco_out 0 10f
+
+* test sequence at the buffer inputs; the counting window opens at 370 ns
+ven b_en 0 pwl(0 0 10n 0 10.1n {vdd})
+vtest b_test 0 pwl(0 0 150n 0 150.1n {vdd} 340n {vdd} 340.1n 0)
+vpdrst b_pd_rst 0 pwl(0 0 170n 0 170.1n {vdd} 230n {vdd} 230.1n 0)
+vpren b_pre_n 0 pwl(0 0 240n 0 240.1n {vdd} 321n {vdd} 321.1n 0)
+vwe b_we 0 pwl(0 0 242n 0 242.1n {vdd} 320n {vdd} 320.1n 0)
+vwli b_wli 0 pwl(0 0 245n 0 245.1n {vdd} 305n {vdd} 305.1n 0)
+vsae b_sae 0 0
+
+* complement of the held pattern on the data pins
+vd0 b_d0 0 {vdd}
+vd1 b_d1 0 0
+vd2 b_d2 0 {vdd}
+vd3 b_d3 0 0
+vd4 b_d4 0 0
+vd5 b_d5 0 {vdd}
+vd6 b_d6 0 0
+vd7 b_d7 0 {vdd}
+vd8 b_d8 0 {vdd}
+vd9 b_d9 0 0
+vd10 b_d10 0 {vdd}
+vd11 b_d11 0 0
+vd12 b_d12 0 0
+vd13 b_d13 0 {vdd}
+vd14 b_d14 0 0
+vd15 b_d15 0 {vdd}
+
+* kit buffers drive every pin
+xbuf_en en b_en vddd 0 sg13g2_buf_1
+xbuf_test test b_test vddd 0 sg13g2_buf_1
+xbuf_pd_rst pd_rst b_pd_rst vddd 0 sg13g2_buf_1
+xbuf_pre_n pre_n b_pre_n vddd 0 sg13g2_buf_1
+xbuf_we we b_we vddd 0 sg13g2_buf_1
+xbuf_wli wli b_wli vddd 0 sg13g2_buf_1
+xbuf_sae sae b_sae vddd 0 sg13g2_buf_1
+xbuf_d0 d0 b_d0 vddd 0 sg13g2_buf_1
+xbuf_d1 d1 b_d1 vddd 0 sg13g2_buf_1
+xbuf_d2 d2 b_d2 vddd 0 sg13g2_buf_1
+xbuf_d3 d3 b_d3 vddd 0 sg13g2_buf_1
+xbuf_d4 d4 b_d4 vddd 0 sg13g2_buf_1
+xbuf_d5 d5 b_d5 vddd 0 sg13g2_buf_1
+xbuf_d6 d6 b_d6 vddd 0 sg13g2_buf_1
+xbuf_d7 d7 b_d7 vddd 0 sg13g2_buf_1
+xbuf_d8 d8 b_d8 vddd 0 sg13g2_buf_1
+xbuf_d9 d9 b_d9 vddd 0 sg13g2_buf_1
+xbuf_d10 d10 b_d10 vddd 0 sg13g2_buf_1
+xbuf_d11 d11 b_d11 vddd 0 sg13g2_buf_1
+xbuf_d12 d12 b_d12 vddd 0 sg13g2_buf_1
+xbuf_d13 d13 b_d13 vddd 0 sg13g2_buf_1
+xbuf_d14 d14 b_d14 vddd 0 sg13g2_buf_1
+xbuf_d15 d15 b_d15 vddd 0 sg13g2_buf_1
+
+* cells hold the pattern
+.ic v(xtop.xrow.xc0.q)=0 v(xtop.xrow.xc0.qb)={vdda}
+.ic v(xtop.xrow.xc1.q)={vdda} v(xtop.xrow.xc1.qb)=0
+.ic v(xtop.xrow.xc2.q)=0 v(xtop.xrow.xc2.qb)={vdda}
+.ic v(xtop.xrow.xc3.q)={vdda} v(xtop.xrow.xc3.qb)=0
+.ic v(xtop.xrow.xc4.q)={vdda} v(xtop.xrow.xc4.qb)=0
+.ic v(xtop.xrow.xc5.q)=0 v(xtop.xrow.xc5.qb)={vdda}
+.ic v(xtop.xrow.xc6.q)={vdda} v(xtop.xrow.xc6.qb)=0
+.ic v(xtop.xrow.xc7.q)=0 v(xtop.xrow.xc7.qb)={vdda}
+.ic v(xtop.xrow.xc8.q)=0 v(xtop.xrow.xc8.qb)={vdda}
+.ic v(xtop.xrow.xc9.q)={vdda} v(xtop.xrow.xc9.qb)=0
+.ic v(xtop.xrow.xc10.q)=0 v(xtop.xrow.xc10.qb)={vdda}
+.ic v(xtop.xrow.xc11.q)={vdda} v(xtop.xrow.xc11.qb)=0
+.ic v(xtop.xrow.xc12.q)={vdda} v(xtop.xrow.xc12.qb)=0
+.ic v(xtop.xrow.xc13.q)=0 v(xtop.xrow.xc13.qb)={vdda}
+.ic v(xtop.xrow.xc14.q)={vdda} v(xtop.xrow.xc14.qb)=0
+.ic v(xtop.xrow.xc15.q)=0 v(xtop.xrow.xc15.qb)={vdda}

@@ -1,0 +1,119 @@
+kalagewatch datasheet
+=====================
+
+kalagewatch measures the NBTI drift of the pull-up devices of one 16-cell row of a frame-buffer
+SRAM on IHP SG13G2 (sg13_lv, 1.08 to 1.32 V, -20 to 85 C). With test high the row's supply
+current flows through a sense resistor while the row is written with the complement of the data
+it held. The peak of that current, which the aged pull-ups set, is held on a capacitor and turned
+into a frequency. The logic counts the frequency in a gated window and subtracts the fresh count
+of the same die, row and held pattern, taken at the same temperature and supply.
+
+Operation
+---------
+
+A measurement is started with ``start`` and runs without further control:
+
+1. ``en`` rises and the bias settles (8 clk cycles).
+2. ``test`` rises. The steering switch MS turns on before the header MH turns off, so the array
+   rail is fed from VDDA through RS (4 cycles).
+3. ``pd_rst`` resets HOLD to VSS (3 cycles) and is released 2 cycles before the write.
+4. ``twr`` asks the memory controller for the test write of the complement. In test mode the
+   word line rises in 20 to 27 ns from a bias current, so each stressed pull-up fights its
+   access device quasi-statically (4 cycles).
+5. ``test`` falls 2 cycles after the write. The array must not be accessed while ``test`` is
+   high, and HOLD keeps the peak.
+6. The window opens for ``win_cycles`` clk cycles (at least 16). The counter runs in the VCO
+   domain behind a two-flop synchroniser.
+7. The sequencer waits for the close to return from the VCO domain, registers ``count`` and
+   ``delta = count - fresh`` and drops ``en``. A VCO that stops ends the measurement after
+   ``win_cycles + 64`` cycles with ``error`` set.
+
+The memory controller then writes the held pattern back. The fresh count must be stored by row
+and by held pattern, because each pattern stresses a different set of 16 pull-ups.
+
+Reading
+-------
+
+The shift in millivolts is ``-(delta / fresh) x 100 / S27``, where S27 is the relative
+sensitivity in %/mV of the typical chain at 27 C for a 50 mV shift, written by
+``make calibrate`` to ``cal/s27.inc``.
+
+Logic ports
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - Sequencer clock, 50 MHz
+   * - rst_n
+     - in
+     - Asynchronous reset, active low, in both clock domains
+   * - start
+     - in
+     - Starts a measurement; ignored while busy
+   * - win_cycles[11:0]
+     - in
+     - Window length in clk cycles, clamped to at least 16
+   * - fresh[15:0]
+     - in
+     - Fresh count of this row and pattern
+   * - vco
+     - in
+     - VCO_OUT of the monitor
+   * - en, test, pd_rst, twr
+     - out
+     - Monitor enable, test mode, peak-detector reset, test-write strobe
+   * - busy, done, error
+     - out
+     - Status
+   * - count[15:0], delta[16:0]
+     - out
+     - Window count and signed difference from the fresh count
+
+Changes from the published 65 nm design
+---------------------------------------
+
+The published write-current sensors ("SRAM-based NBTI/PBTI sensor system design", Qi et al.;
+"On-chip aging sensor to monitor NBTI effect in nano-scale SRAM", Ceratti et al.) sense a short
+write-current pulse on the array supply. The blocks here differ as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Change
+     - Reason
+   * - kw_wldrv
+     - In test mode the word line rises in 20 to 27 ns from a bias current.
+     - The fight becomes quasi-static, so the sensed peak is the pull-up's current at the trip
+       point, and the chain needs tens of MHz instead of resolving a 100 ps pulse that the rail
+       decoupling would filter.
+   * - kw_hdr
+     - A large pMOS header and a pMOS steering switch with make-before-break drivers, and
+       2.4 pF of MIM decoupling on the array rail.
+     - The header keeps normal writes within 10 mV of drop; the slow word line lets the
+       decoupling stay without diluting the signal.
+   * - kw_ivs
+     - An rsil sense resistor read by a pMOS common-gate pair whose difference current flows
+       into an rsil load, with a replica giving the zero level VZ.
+     - A ground-referenced, proportional output fits the 1.08 V monitor supply at -20 C and
+       makes the relative frequency change equal to the relative current change.
+   * - kw_pkd
+     - An OTA-driven pMOS charger with a bias-fed current limit, cap_cmim hold capacitor and an
+       nMOS reset whose charger is held off during reset.
+     - Holds the peak through the counting window without a full-scale overshoot at release.
+   * - kw_vco
+     - A degenerated pMOS V-to-I comparing HOLD with VZ drives a five-stage current-starved
+       ring.
+     - A frequency output is counted digitally, and the difference input cancels VZ.
+   * - kw_bias
+     - A constant-gm beta multiplier with start-up and enable.
+     - One reference for every block; all currents stop when the monitor is gated.
+   * - kw_bitcell
+     - The project's own 6T cell, cell ratio 1.2 and pull-up ratio 0.5.
+     - Matches the published ratios without copying the kit's cell.

@@ -1,0 +1,142 @@
+"""kalagewatch measurements"""
+
+import math
+import re
+
+import numpy as np
+
+# Cells of the held pattern whose left pull-up (the Q side) is stressed
+PATTERN = 0x5A5A
+CELLS = 16
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def stressed_sides(pattern=PATTERN, cells=CELLS):
+    """Return (cell, side) for the pull-up that conducted while the pattern was held."""
+    return [(cell, "xpul" if (pattern >> cell) & 1 else "xpur") for cell in range(cells)]
+
+
+def rising_edges(times, values, threshold):
+    """Interpolated times at which values cross threshold going up."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or times.ndim != 1 or times.size < 2:
+        raise MeasureError("time and value vectors must be 1-D, equal and longer than one point")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("waveform holds a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("time is not increasing")
+    below = values[:-1] < threshold
+    above = values[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+    t0, t1 = times[index], times[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def mean_frequency(times, values, threshold, start, stop, min_edges=3):
+    """Mean frequency over a window from its first and last rising edges (a fractional count)."""
+    if not stop > start:
+        raise MeasureError("window stop must follow its start")
+    edges = rising_edges(times, values, threshold)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < min_edges:
+        raise MeasureError(f"only {edges.size} rising edges in the window")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def relative_change_pct(fresh, aged):
+    """Relative change from fresh to aged, in percent."""
+    if not (math.isfinite(fresh) and math.isfinite(aged)) or fresh <= 0:
+        raise MeasureError(f"fresh value {fresh} cannot be a reference")
+    return 100.0 * (aged - fresh) / fresh
+
+
+def shift20_pct(shifts_mv, freqs):
+    """Size of the frequency change for a 20 mV shift, in percent of the fresh value."""
+    table = _shift_table(shifts_mv, freqs)
+    if 0 not in table or 20 not in table:
+        raise MeasureError("the sweep needs 0 and 20 mV")
+    return abs(relative_change_pct(table[0], table[20]))
+
+
+def monotonic_min_step_pct(shifts_mv, freqs):
+    """Smallest step along the overall direction of the sweep, in percent of the fresh value."""
+    table = _shift_table(shifts_mv, freqs)
+    keys = sorted(table)
+    if len(keys) < 3:
+        raise MeasureError("a monotonic check needs three points or more")
+    direction = math.copysign(1.0, table[keys[-1]] - table[keys[0]])
+    if table[keys[-1]] == table[keys[0]]:
+        raise MeasureError("the sweep has no overall change")
+    steps = [direction * 100.0 * (table[b] - table[a]) / table[keys[0]]
+             for a, b in zip(keys, keys[1:])]
+    return min(steps)
+
+
+def reading_mv(fresh, aged, s27_pct_per_mv):
+    """Shift read from a fresh and an aged value with the 27 C sensitivity (f falls with aging)."""
+    if not (math.isfinite(s27_pct_per_mv) and s27_pct_per_mv > 0):
+        raise MeasureError(f"sensitivity {s27_pct_per_mv} is not a positive number")
+    return -relative_change_pct(fresh, aged) / s27_pct_per_mv
+
+
+def sensitivity_pct_per_mv(fresh, aged, shift_mv):
+    """Relative sensitivity, positive where the frequency falls with the shift."""
+    if not shift_mv > 0:
+        raise MeasureError("the shift must be positive")
+    return -relative_change_pct(fresh, aged) / shift_mv
+
+
+def worst(values, key=abs):
+    """The value whose key is largest; ties keep the first."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick a worst from")
+    for value in values:
+        if not math.isfinite(value):
+            raise MeasureError(f"value {value} is not finite")
+    return max(values, key=key)
+
+
+def parse_figures(text):
+    """Figures printed as 'name = number'; a figure line that does not parse is an error."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, raw = match.groups()
+        try:
+            value = float(raw)
+        except ValueError as exc:
+            raise MeasureError(f"figure {name} has no number: {raw!r}") from exc
+        if not math.isfinite(value):
+            raise MeasureError(f"figure {name} is not finite")
+        figures[name] = value
+    return figures
+
+
+def require(figures, names):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError("missing figures: " + ", ".join(missing))
+    return [figures[name] for name in names]
+
+
+def _shift_table(shifts_mv, freqs):
+    shifts = [int(round(s)) for s in shifts_mv]
+    freqs = [float(f) for f in freqs]
+    if len(shifts) != len(freqs) or not shifts:
+        raise MeasureError("shifts and frequencies must pair up")
+    if len(set(shifts)) != len(shifts):
+        raise MeasureError("a shift appears twice")
+    for f in freqs:
+        if not (math.isfinite(f) and f > 0):
+            raise MeasureError(f"frequency {f} is not a positive number")
+    return dict(zip(shifts, freqs))

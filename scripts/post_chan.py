@@ -1,0 +1,25 @@
+#!/usr/bin/env python3
+"""Shift and monotonic figures from the channel sweep"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import kwmeas  # noqa: E402
+
+SHIFTS = list(range(0, 110, 10))
+
+
+def main():
+    log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    figures = kwmeas.parse_figures(log.read_text(errors="replace"))
+    freqs = kwmeas.require(figures, [f"f_s{s}_mhz" for s in SHIFTS])
+    print(f"shift20_pct = {kwmeas.shift20_pct(SHIFTS, freqs):.4f}")
+    print(f"mono_min_step_pct = {kwmeas.monotonic_min_step_pct(SHIFTS, freqs):.4f}")
+    print(f"s50_pct = {-kwmeas.relative_change_pct(freqs[0], freqs[5]):.4f}")
+
+
+if __name__ == "__main__":
+    main()

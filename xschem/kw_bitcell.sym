@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 80 80 80 {}
+L 4 -80 -20 -80 80 {}
+L 4 80 -20 80 80 {}
+B 5 97.5 -2.5 102.5 2.5 {name=BL dir=inout}
+L 7 80 0 100 0 {}
+T {BL} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=BLB dir=inout}
+L 7 80 20 100 20 {}
+T {BLB} 75 14 0 1 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=WL dir=in}
+L 7 -100 0 -80 0 {}
+T {WL} -75 -6 0 0 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=VDDC dir=inout}
+L 7 80 40 100 40 {}
+T {VDDC} 75 34 0 1 0.2 0.2 {}
+B 5 97.5 57.5 102.5 62.5 {name=VSS dir=inout}
+L 7 80 60 100 60 {}
+T {VSS} 75 54 0 1 0.2 0.2 {}
+T {@symname} -60 -45 0 0 0.3 0.3 {}
+T {@name} -60 85 0 0 0.2 0.2 {}

@@ -1,0 +1,386 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {kw_pkd peak detector} -40 -140 0 0 0.5 0.5 {}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=VIV}
+C {opin.sym} -200 40 0 0 {name=p2 lab=HOLD}
+C {ipin.sym} -200 80 0 0 {name=p3 lab=PD_RST}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=ITAIL}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=ILIM}
+C {ipin.sym} -200 200 0 0 {name=p6 lab=EN}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=VDDM}
+C {iopin.sym} -200 280 0 0 {name=p8 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPT0
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 220 30 0 0 {name=l1 sig_type=std_logic lab=ITAIL}
+C {lab_pin.sym} 180 0 0 1 {name=l2 sig_type=std_logic lab=ITAIL}
+C {lab_pin.sym} 220 -30 0 0 {name=l3 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 220 0 0 0 {name=l4 sig_type=std_logic lab=VDDM}
+T {takes the 10 uA tail reference} 140 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 0 0 0 {name=MPT1
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 640 30 0 0 {name=l5 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 600 0 0 1 {name=l6 sig_type=std_logic lab=ITAIL}
+C {lab_pin.sym} 640 -30 0 0 {name=l7 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 640 0 0 0 {name=l8 sig_type=std_logic lab=VDDM}
+T {tail, 10 uA} 560 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MIV
+l=0.5u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1060 30 0 0 {name=l9 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1020 0 0 1 {name=l10 sig_type=std_logic lab=VIV}
+C {lab_pin.sym} 1060 -30 0 0 {name=l11 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1060 0 0 0 {name=l12 sig_type=std_logic lab=TAIL}
+T {input pair, body on the tail} 980 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=MIH
+l=0.5u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1480 30 0 0 {name=l13 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1440 0 0 1 {name=l14 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1480 -30 0 0 {name=l15 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1480 0 0 0 {name=l16 sig_type=std_logic lab=TAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 0 0 0 {name=MNA
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1900 -30 0 0 {name=l17 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1860 0 0 1 {name=l18 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1900 30 0 0 {name=l19 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 1900 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
+T {pair loads} 1820 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=MNB
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2320 -30 0 0 {name=l21 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2280 0 0 1 {name=l22 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 2320 30 0 0 {name=l23 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 2320 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=MNA2
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 220 230 0 0 {name=l25 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 180 260 0 1 {name=l26 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 220 290 0 0 {name=l27 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 220 260 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {VIV side, turned up by MPQ} 140 315 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 260 0 0 {name=MPQ
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 640 290 0 0 {name=l29 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 600 260 0 1 {name=l30 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 640 230 0 0 {name=l31 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 640 260 0 0 {name=l32 sig_type=std_logic lab=VDDM}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MPQ2
+l=1u
+w=2.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1060 290 0 0 {name=l33 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1020 260 0 1 {name=l34 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1060 230 0 0 {name=l35 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 1060 260 0 0 {name=l36 sig_type=std_logic lab=VDDM}
+T {sources the VIV side into P, 15 % up to offset the Vds difference to MPQ} 980 315 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 260 0 0 {name=MNB2
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1480 230 0 0 {name=l37 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1440 260 0 1 {name=l38 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1480 290 0 0 {name=l39 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 1480 260 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {sinks the HOLD side from P} 1400 315 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 260 0 0 {name=MPD
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1900 290 0 0 {name=l41 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1860 260 0 1 {name=l42 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1900 230 0 0 {name=l43 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 1900 260 0 0 {name=l44 sig_type=std_logic lab=VDDM}
+T {takes the difference, zero at balance} 1820 315 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 260 0 0 {name=MPL0
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2320 290 0 0 {name=l45 sig_type=std_logic lab=ILIM}
+C {lab_pin.sym} 2280 260 0 1 {name=l46 sig_type=std_logic lab=ILIM}
+C {lab_pin.sym} 2320 230 0 0 {name=l47 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 2320 260 0 0 {name=l48 sig_type=std_logic lab=VDDM}
+T {takes the 10 uA limit reference} 2240 315 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=MPL
+l=1u
+w=6u
+ng=3
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 220 550 0 0 {name=l49 sig_type=std_logic lab=CS}
+C {lab_pin.sym} 180 520 0 1 {name=l50 sig_type=std_logic lab=ILIM}
+C {lab_pin.sym} 220 490 0 0 {name=l51 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 220 520 0 0 {name=l52 sig_type=std_logic lab=VDDM}
+T {charge limit, 30 uA} 140 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 520 0 0 {name=MCH
+l=0.13u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 640 550 0 0 {name=l53 sig_type=std_logic lab=D}
+C {lab_pin.sym} 600 520 0 1 {name=l54 sig_type=std_logic lab=P}
+C {lab_pin.sym} 640 490 0 0 {name=l55 sig_type=std_logic lab=CS}
+C {lab_pin.sym} 640 520 0 0 {name=l56 sig_type=std_logic lab=VDDM}
+T {charger top, short L to keep the gate node light} 560 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=CH
+model=cap_cmim
+w=26e-6
+l=26e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1040 490 0 0 {name=l57 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1040 550 0 0 {name=l58 sig_type=std_logic lab=VSS}
+T {C_H, 1.02 pF} 980 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=MR1
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1480 490 0 0 {name=l59 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1440 520 0 1 {name=l60 sig_type=std_logic lab=PD_RST}
+C {lab_pin.sym} 1480 550 0 0 {name=l61 sig_type=std_logic lab=RM}
+C {lab_pin.sym} 1480 520 0 0 {name=l62 sig_type=std_logic lab=VSS}
+T {reset of HOLD, long L against drain-induced leakage} 1400 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 520 0 0 {name=MR2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1900 490 0 0 {name=l63 sig_type=std_logic lab=RM}
+C {lab_pin.sym} 1860 520 0 1 {name=l64 sig_type=std_logic lab=PD_RST}
+C {lab_pin.sym} 1900 550 0 0 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1900 520 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 520 0 0 {name=MRP
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2320 550 0 0 {name=l67 sig_type=std_logic lab=RM}
+C {lab_pin.sym} 2280 520 0 1 {name=l68 sig_type=std_logic lab=PD_RST}
+C {lab_pin.sym} 2320 490 0 0 {name=l69 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 2320 520 0 0 {name=l70 sig_type=std_logic lab=VDDM}
+T {lifts RM while holding, so MR1 sees a negative Vgs and leaks less} 2240 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 780 0 0 {name=MIRP
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 220 810 0 0 {name=l71 sig_type=std_logic lab=PD_RST_N}
+C {lab_pin.sym} 180 780 0 1 {name=l72 sig_type=std_logic lab=PD_RST}
+C {lab_pin.sym} 220 750 0 0 {name=l73 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 220 780 0 0 {name=l74 sig_type=std_logic lab=VDDM}
+T {reset inverter} 140 835 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 780 0 0 {name=MIRN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 640 750 0 0 {name=l75 sig_type=std_logic lab=PD_RST_N}
+C {lab_pin.sym} 600 780 0 1 {name=l76 sig_type=std_logic lab=PD_RST}
+C {lab_pin.sym} 640 810 0 0 {name=l77 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 780 0 0 {name=l78 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 780 0 0 {name=MPOFF
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1060 810 0 0 {name=l79 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1020 780 0 1 {name=l80 sig_type=std_logic lab=PD_RST_N}
+C {lab_pin.sym} 1060 750 0 0 {name=l81 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 1060 780 0 0 {name=l82 sig_type=std_logic lab=VDDM}
+T {charger held off in reset} 980 835 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 780 0 0 {name=MEP
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1480 810 0 0 {name=l83 sig_type=std_logic lab=EN_N}
+C {lab_pin.sym} 1440 780 0 1 {name=l84 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1480 750 0 0 {name=l85 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 1480 780 0 0 {name=l86 sig_type=std_logic lab=VDDM}
+T {enable inverter} 1400 835 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 780 0 0 {name=MEN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1900 750 0 0 {name=l87 sig_type=std_logic lab=EN_N}
+C {lab_pin.sym} 1860 780 0 1 {name=l88 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1900 810 0 0 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1900 780 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 780 0 0 {name=MOFF1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2320 810 0 0 {name=l91 sig_type=std_logic lab=ITAIL}
+C {lab_pin.sym} 2280 780 0 1 {name=l92 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2320 750 0 0 {name=l93 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 2320 780 0 0 {name=l94 sig_type=std_logic lab=VDDM}
+T {off state: pMOS gates to VDDM} 2240 835 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1040 0 0 {name=MOFF2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 220 1070 0 0 {name=l95 sig_type=std_logic lab=ILIM}
+C {lab_pin.sym} 180 1040 0 1 {name=l96 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 220 1010 0 0 {name=l97 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 220 1040 0 0 {name=l98 sig_type=std_logic lab=VDDM}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1040 0 0 {name=MOFF3
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 640 1070 0 0 {name=l99 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 600 1040 0 1 {name=l100 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 640 1010 0 0 {name=l101 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 640 1040 0 0 {name=l102 sig_type=std_logic lab=VDDM}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1040 0 0 {name=MOFF4
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1060 1070 0 0 {name=l103 sig_type=std_logic lab=P}
+C {lab_pin.sym} 1020 1040 0 1 {name=l104 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1060 1010 0 0 {name=l105 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 1060 1040 0 0 {name=l106 sig_type=std_logic lab=VDDM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1040 0 0 {name=MOFF5
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1480 1010 0 0 {name=l107 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1440 1040 0 1 {name=l108 sig_type=std_logic lab=EN_N}
+C {lab_pin.sym} 1480 1070 0 0 {name=l109 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1480 1040 0 0 {name=l110 sig_type=std_logic lab=VSS}
+T {off state: loads to VSS} 1400 1095 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1040 0 0 {name=MOFF6
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1900 1010 0 0 {name=l111 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1860 1040 0 1 {name=l112 sig_type=std_logic lab=EN_N}
+C {lab_pin.sym} 1900 1070 0 0 {name=l113 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1900 1040 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=MCH2
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 220 1270 0 0 {name=l115 sig_type=std_logic lab=D}
+C {lab_pin.sym} 180 1300 0 1 {name=l116 sig_type=std_logic lab=P}
+C {lab_pin.sym} 220 1330 0 0 {name=l117 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 220 1300 0 0 {name=l118 sig_type=std_logic lab=VDDM}
+T {charger bottom, in series with MCH} 140 1355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1300 0 0 {name=MDK
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 640 1270 0 0 {name=l119 sig_type=std_logic lab=D}
+C {lab_pin.sym} 600 1300 0 1 {name=l120 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 640 1330 0 0 {name=l121 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 1300 0 0 {name=l122 sig_type=std_logic lab=VSS}
+T {bleeds D to VSS while holding, when NA carries the whole tail. MCH2 then sees HOLD as its source and a gate near VDDM, so the charger's leakage cannot reach C_H} 560 1355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1300 0 0 {name=MFT
+l=0.5u
+w=8u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1060 1270 0 0 {name=l123 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 1020 1300 0 1 {name=l124 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1060 1330 0 0 {name=l125 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 1300 0 0 {name=l126 sig_type=std_logic lab=VSS}
+T {footer under the nMOS loads: off with EN low, so MNA2 and MNB2 with drains at VDDM see a negative Vgs} 980 1355 0 0 0.2 0.2 {}

@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -100 -20 100 -20 100 180 -100 180 -100 -20 {}
+T {@symname} -60 -50 0 0 0.3 0.3 {}
+T {@name} 110 -50 0 0 0.2 0.2 {}
+L 4 -120 0 -100 0 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=VIV dir=in}
+T {VIV} -95 -6 0 0 0.2 0.2 {}
+L 4 -120 20 -100 20 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=HOLD dir=out}
+T {HOLD} -95 14 0 0 0.2 0.2 {}
+L 4 -120 40 -100 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=PD_RST dir=in}
+T {PD_RST} -95 34 0 0 0.2 0.2 {}
+L 4 -120 60 -100 60 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=ITAIL dir=inout}
+T {ITAIL} -95 54 0 0 0.2 0.2 {}
+L 4 -120 80 -100 80 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=ILIM dir=inout}
+T {ILIM} -95 74 0 0 0.2 0.2 {}
+L 4 -120 100 -100 100 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=EN dir=in}
+T {EN} -95 94 0 0 0.2 0.2 {}
+L 4 -120 120 -100 120 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=VDDM dir=inout}
+T {VDDM} -95 114 0 0 0.2 0.2 {}
+L 4 -120 140 -100 140 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=VSS dir=inout}
+T {VSS} -95 134 0 0 0.2 0.2 {}

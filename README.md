@@ -1,0 +1,101 @@
+# kalagewatch
+
+kalagewatch is an aging monitor for one 16-cell row of a frame-buffer SRAM on IHP SG13G2
+(sg13_lv devices, 1.08 to 1.32 V, -20 to 85 C). It measures the NBTI drift of the row's pull-up
+devices by their write current. With test high, the row's supply current flows through an rsil
+sense resistor while the row is written with the complement of the data it held, so every aged
+pull-up fights its access device. An I-V stage and a peak detector hold the peak of that current,
+and a current-starved ring VCO turns it into a frequency. The logic counts the frequency in a
+gated window and subtracts the fresh count of the same die, row and held pattern.
+
+```
+ VDDA ──┬──────────[kw_hdr: header MH, off while TEST]─────────┬── VDDAR (cell rail, 2.4 pF)
+        └─[RS]─ VSNS ─[kw_hdr: steering MS, on while TEST]─────┘      │
+          kw_ivs                                      16 x kw_bitcell ── WL ◄── kw_wldrv
+            │ VIV, VZ                                 16 x kw_colio, kw_arrload (other 63 rows)
+            ▼
+          kw_pkd ── HOLD ──► kw_vco ── VCO_OUT ──► kw_ctrl (count, delta = count - fresh)
+            ▲                   ▲
+            └──── kw_bias (beta multiplier, start-up, EN) ─── IWLT to kw_wldrv
+```
+
+A positive threshold shift of a pull-up lowers its current, so aging lowers the held peak, the
+frequency and the count. The shift is read as `-(delta / fresh) x 100 / S27`, with S27 the
+relative sensitivity in %/mV of the typical chain at 27 C (`cal/s27.inc`, written by
+`make calibrate`).
+
+## Results
+
+Every figure below is from a schematic simulation (no block is drawn yet) and names the run
+that produced it. Rows marked open are listed in `signoff/pending` with their reason.
+
+RESULTS_TABLE
+
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| kw_bitcell | xschem/kw_bitcell.sch | BL BLB WL VDDC VSS |
+| kw_colio | xschem/kw_colio.sch | BL BLB PRE_N WE D SAE Q VDDA VSS |
+| kw_wldrv | xschem/kw_wldrv.sch | WLI TEST IWLT WL VDDA VSS |
+| kw_arrload | xschem/kw_arrload.sch | BL0..BL15 BLB0..BLB15 VDDAR VSS |
+| kw_hdr | xschem/kw_hdr.sch | VDDA VSNS VDDAR TEST VSS |
+| kw_ivs | xschem/kw_ivs.sch | VDDA VSNS VIV VZ ISNK EN VSS |
+| kw_pkd | xschem/kw_pkd.sch | VIV HOLD PD_RST ITAIL ILIM EN VDDM VSS |
+| kw_vco | xschem/kw_vco.sch | HOLD VZ ITAIL IMIN EN VCO_OUT VDDM VSS |
+| kw_bias | xschem/kw_bias.sch | EN ISNK ITAIL_PK ILIM ITAIL_VCO IMIN IWLT VDDM VSS |
+| kw_row16 | spice/kw_row16.spice | row of 16 cells with its periphery and array load |
+| kw_monitor | spice/kw_monitor.spice | header, I-V stage, peak detector, VCO and bias |
+| kw_top | spice/kw_top.spice | row and monitor |
+| kw_ctrl | rtl/kw_ctrl.sv | sequencer and gated-window counter |
+
+kw_bias sinks a reference current from each of its outputs, and every consumer mirrors it
+locally. VDDA feeds the array, the row periphery, kw_hdr and kw_ivs; VDDM feeds kw_pkd, kw_vco
+and kw_bias; the logic runs on VDDD. The datasheet (`doc/datasheet.rst`) describes the
+measurement sequence, the logic's ports and what changed from the published 65 nm design.
+
+LEVEL_TABLE
+
+## Use
+
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with the PSP OSDI models, xschem,
+Icarus Verilog, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off
+command, installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+```
+make        # netlists from the schematics, then the whole circuit at tt with its logic
+make test   # unit tests, the logic testbench, and signoff run on every configuration
+```
+
+`make` prints the fresh count, the 50 mV aged count, delta and the reading in mV.
+`make calibrate` rewrites `cal/s27.inc` from the cal bench at tt. `.ci/run` installs the Python
+packages, builds from the schematics and runs `make test`, then prints `signoff/pending`.
+
+## Benches
+
+The benches are plain ngspice decks in `benches/`, run by `signoff` at the five corners of
+`signoff/kalagewatch.limits.toml`. The channel benches share `benches/kw_stim.spice`, which
+drives every pin through kit buffers. Aging is applied with `alter` on the `delvto` of each
+stressed pull-up, as its drawn value plus the shift. The frequency is the mean over 30 VCO
+periods from the first and last edges after the window opens (chan, read, cal) or over a 1 us
+window of ten ripple periods (ripple); `scripts/kwmeas.py` holds this measurement code and
+`tests/test_kwmeas.py` its tests.
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| chan | shifts 0 to 100 mV in 10 mV steps | shift20, monotonic |
+| read | 0 and 50 mV, and 5 mV at 27 C, read with S27, mismatch samples | read50, read5 |
+| ripple | 20 mV, 10 MHz on VDDM at two phases 90 degrees apart from the capture, and a 5 mV shift | ripple |
+| hdr | normal write of the complement with test low | header_drop |
+| power, leak | one measurement; the gated state | measure_current, gated_leakage |
+| top | whole circuit with kw_ctrl in Icarus through d_cosim: pattern write and read, fresh, then 50 mV aged with the fresh count loaded | function_typical, function_corners |
+| pkd_loop | loop gain of the peak detector while it tracks | peak_loop_stability |
+| start | fast and slow supply ramps and an enable toggle | bias_startup |
+| cal | S27 against `cal/s27.inc` | cal_fresh (the project's own) |
+| blk_* | block benches of the leaves | level table only |
+
+The top bench runs two ngspice processes, because ngspice 45 cannot run a second transient
+with the same d_cosim instance; the fresh count of the first run is loaded through the logic's
+pins in the second. The planted fault `tests/faults/bias_footer_enable.patch` wires the bias
+core's footer to the inverted enable and must fail bias_startup.
