@@ -12,8 +12,11 @@ xtop en test pd_rst wli pre_n we sae d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d
 set num_threads=1
 save v(vco_out) v(xtop.xmon.hold) v(xtop.xmon.vz) v(vddm)
 
-* long enough for 30 periods at 50 MHz
-set t_stop = 1.05e-6
+* gear integration; the trapezoidal rule stalled in the word-line ramp at some corners
+option method=gear
+
+* long enough for 30 periods at 15 MHz
+set t_stop = 2.5e-6
 
 * drawn values of the stressed pull-ups
 let drawn = vector(16)
@@ -37,6 +40,16 @@ foreach shift 0 10 20 30 40 50 60 70 80 90 100
 
   tran 0.5n $t_stop
 
+  * retry an aborted transient once with the trapezoidal rule
+  let t_end = time[length(time) - 1]
+  let t_want = $t_stop * 0.999
+  if t_end lt t_want
+    echo "shift $shift: transient stopped at $&t_end, retrying with trap"
+    option method=trap
+    tran 0.5n $t_stop
+    option method=gear
+  end
+
   * mean frequency over 30 periods after the window opens
   let vh = 0.5 * v(vddm)[0]
   let t_first = -1
@@ -45,12 +58,16 @@ foreach shift 0 10 20 30 40 50 60 70 80 90 100
   meas tran t_last when v(vco_out)=vh rise=32 from=370n
   meas tran hold_v find v(xtop.xmon.hold) at=360n
   meas tran vz_v find v(xtop.xmon.vz) at=360n
-  let f_mhz = 30 / (t_last - t_first) / 1e6
-
   * size the next run from this frequency; aging lowers it by a few percent a step
-  let t_next = 370e-9 + 36 / (f_mhz * 1e6)
-  set t_stop = "$&t_next"
-  echo "f_s{$shift}_mhz = $&f_mhz"
+  if t_last gt 0
+    let f_mhz = 30 / (t_last - t_first) / 1e6
+    echo "f_s{$shift}_mhz = $&f_mhz"
+    let t_next = 370e-9 + 36 / (f_mhz * 1e6)
+    set t_stop = "$&t_next"
+  else
+    echo "shift $shift: fewer than 32 VCO edges after the window opened"
+    set t_stop = 2.5e-6
+  end
   let sig_mv = 1000 * (hold_v - vz_v)
   echo "sig_s{$shift}_mv = $&sig_mv"
   destroy all

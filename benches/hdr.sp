@@ -28,7 +28,7 @@ echo "idle_drop_mv = $&idle_mv"
 meas tran q0_end find v(xtop.xrow.xc0.q) at=335n
 meas tran q1_end find v(xtop.xrow.xc1.q) at=335n
 let vh = 0.5 * v(vdda)[0]
-let write_errors = (q0_end < vh) + (q1_end > vh)
+let write_errors = (q0_end lt vh) + (q1_end gt vh)
 echo "write_errors = $&write_errors"
 .endc
 .end

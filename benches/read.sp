@@ -18,8 +18,11 @@ rs27 s27 0 1meg
 set num_threads=1
 save v(vco_out) v(vddm) v(temp_now) v(s27)
 
-* long enough for 30 periods at 50 MHz
-set t_stop = 1.05e-6
+* gear integration; the trapezoidal rule stalled in the word-line ramp at some corners
+option method=gear
+
+* long enough for 30 periods at 15 MHz
+set t_stop = 2.5e-6
 
 * drawn values of the stressed pull-ups
 let drawn = vector(16)
@@ -55,18 +58,32 @@ foreach shift $shifts
 
   tran 0.5n $t_stop
 
+  * retry an aborted transient once with the trapezoidal rule
+  let t_end = time[length(time) - 1]
+  let t_want = $t_stop * 0.999
+  if t_end lt t_want
+    echo "shift $shift: transient stopped at $&t_end, retrying with trap"
+    option method=trap
+    tran 0.5n $t_stop
+    option method=gear
+  end
+
   * mean frequency over 30 periods after the window opens
   let vh = 0.5 * v(vddm)[0]
   let t_first = -1
   let t_last = -1
   meas tran t_first when v(vco_out)=vh rise=2 from=370n
   meas tran t_last when v(vco_out)=vh rise=32 from=370n
-  let f_mhz = 30 / (t_last - t_first) / 1e6
-
-  * size the next run from this frequency; aging lowers it by a few percent a step
-  let t_next = 370e-9 + 36 / (f_mhz * 1e6)
-  set t_stop = "$&t_next"
-  echo "f_s{$shift}_mhz = $&f_mhz"
+  * size the next run from this frequency with room for a 50 mV drop
+  if t_last gt 0
+    let f_mhz = 30 / (t_last - t_first) / 1e6
+    echo "f_s{$shift}_mhz = $&f_mhz"
+    let t_next = 370e-9 + 48 / (f_mhz * 1e6)
+    set t_stop = "$&t_next"
+  else
+    echo "shift $shift: fewer than 32 VCO edges after the window opened"
+    set t_stop = 2.5e-6
+  end
   destroy all
 end
 .endc

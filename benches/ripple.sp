@@ -10,6 +10,7 @@ xtop en test pd_rst wli pre_n we sae d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d
 
 .control
 set num_threads=1
+option method=gear
 save v(vco_out) v(vddm) v(xtop.xmon.hold)
 
 * drawn values of the stressed pull-ups
@@ -25,20 +26,22 @@ end
 tran 0.5n 1.4u
 meas tran hold_final find v(xtop.xmon.hold) at=360n
 let hold_cap = 0.99 * hold_final
-meas tran t_cap when v(xtop.xmon.hold)=hold_cap rise=1
+meas tran t_cap when v(xtop.xmon.hold)=hold_cap rise=1 from=230n
 echo "t_cap_ns = $&t_cap"
 wrdata quiet.txt v(vco_out)
 let phase0 = -360 * 10e6 * t_cap
 let phase90 = phase0 + 90
+set phase0 = "$&phase0"
+set phase90 = "$&phase90"
 echo "vh_v = $&hold_final"
 destroy all
 
 * 20 mV at 10 MHz on VDDM, at zero and at the crest when the peak is captured
-alter @vripple[sin] = [ 0 0.02 10meg 0 0 $&phase0 ]
+alter @vripple[sin] = [ 0 0.02 10meg 0 0 $phase0 ]
 tran 0.5n 1.4u
 wrdata ripple0.txt v(vco_out)
 destroy all
-alter @vripple[sin] = [ 0 0.02 10meg 0 0 $&phase90 ]
+alter @vripple[sin] = [ 0 0.02 10meg 0 0 $phase90 ]
 tran 0.5n 1.4u
 wrdata ripple90.txt v(vco_out)
 destroy all

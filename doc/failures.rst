@@ -68,3 +68,13 @@ The first channel sweep took about one CPU second for each nanosecond, because a
 step also set ngspice's largest internal step. Benches now use a 0.5 ns print step, and each
 transient stops 36 VCO periods after the window opens, sized from the previous shift's
 frequency.
+
+Sensitivity depends on the integration method
+---------------------------------------------
+
+The cal bench at tt gave f(50 mV) = 53.60 MHz with the trapezoidal rule and 54.86 MHz with gear
+integration (f(0) 58.20 and 58.19 MHz), so the 27 C sensitivity moved from 0.158 to 0.115 %/mV
+(cal, tt). A chain whose held value is set by the row current would not move like this. The
+cause is the peak detector's lag: HOLD is captured on the rising edge of a loop that has not
+caught up, so the held value depends on fine timing. The benches now use gear integration, and
+S27 was recalibrated with it; the fix of the cause is the peak detector's tracking.

@@ -29,7 +29,34 @@ relative sensitivity in %/mV of the typical chain at 27 C (`cal/s27.inc`, writte
 Every figure below is from a schematic simulation (no block is drawn yet) and names the run
 that produced it. Rows marked open are listed in `signoff/pending` with their reason.
 
-RESULTS_TABLE
+The run behind each figure is named in the last column: "CI" is the sign-off run of the
+committed tree (`signoff run signoff/kalagewatch.toml`, first full run on this design), "sim"
+a `signoff sim` of that bench alone at the corners shown, made after the benches' last fix and
+before the CI run.
+
+| Row | Limit | Result | Corner | Status | Run |
+|---|---|---|---|---|---|
+| function_typical | >= 0.05 %/mV | 0.117 %/mV (fresh 154, aged 145, delta -9, reading 51 mV with S27 = 0.115 %/mV) | tt | met | CI, top |
+| function_corners | 0 failures | 0 at tt, slow, fast, fs; 1 at sf (aged count above fresh) | all | open | CI, top |
+| shift20 | >= 1 % | 0.57 % tt, 5.7 % sf, 6.8 % fs; no figure at slow and fast | all | open | CI, chan |
+| monotonic | >= 0 % | -3.4 % tt, -5.9 % sf, -2.3 % fs | all | open | CI, chan |
+| read50 | <= 15 mV | readings from about -34 to 83 mV for 50 mV (frequencies of the sim, read with S27 = 0.115 %/mV) | tt, -20/27/85 C, 8 samples | open | sim, read |
+| ripple | < 5 mV | 102 tt, 13.5 slow, 52 fast, 29 sf, 209 fs mV | all | open | sim, ripple |
+| header_drop | <= 10 mV | 1.0 mV | slow, 85 C | met | sim, hdr |
+| measure_current | <= 400 uA | 185.7 uA (VDDM part 140.6 uA) | tt | met | CI, power |
+| gated_leakage | <= 50 nA | 96.2 nA | fast, 85 C | open | CI, leak |
+| peak_loop_stability | >= 45 deg | 60.6 deg worst | fast | met | CI, pkd_loop |
+| bias_startup | >= 1 uA | 1.31 uA worst | slow | met | CI, start |
+| cal_fresh (own) | <= 2 % | 0 % (S27 = 0.115 %/mV, recalibrated after the benches moved to gear integration) | tt | met | sim, cal |
+| logic_reset | 0 unknown | 0 | - | met | sim, logic |
+| flow_setup / flow_hold / flow_violations | >= 0 / >= 0 / 0 | 0.235 ns / 0.122 ns / 0 | slow and fast libraries | met | sim, flow |
+| model_agreement, logic_bench | | not built | | open | |
+
+All figures are from schematics with estimated wire loads; no block is drawn yet. The main
+weakness is kw_pkd: it holds HOLD 55 to 63 mV below the input's peak, so the held value
+follows the loop's lag instead of the row current. That makes the sweep non-monotonic and the
+small-shift readings erratic, and it is the cause named for most open rows in
+`signoff/pending`. The first full sign-off run took 39 minutes on 8 cores.
 
 ## Blocks
 
@@ -54,7 +81,25 @@ locally. VDDA feeds the array, the row periphery, kw_hdr and kw_ivs; VDDM feeds 
 and kw_bias; the logic runs on VDDD. The datasheet (`doc/datasheet.rst`) describes the
 measurement sequence, the logic's ports and what changed from the published 65 nm design.
 
-LEVEL_TABLE
+## Levels
+
+The block benches give these levels (schematic, `signoff sim` of each block bench at each corner;
+kw_ivs from blk_ivs, the row from blk_row, the VCO from blk_vco with kw_bias feeding it).
+
+| Quantity | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| Row peak current at 0 mV, uA (blk_row) | 338 | 179 | 531 | 264 | 392 |
+| Row peak slope, % per 10 mV (blk_row) | 1.72 | 2.70 | 1.13 | 1.97 | 1.49 |
+| kw_ivs gain G (blk_ivs) | 1.737 | 1.731 | 1.743 | 1.732 | 1.742 |
+| VZ, V (blk_ivs) | 0.109 | 0.105 | 0.111 | 0.093 | 0.128 |
+| VIV at 550 uA, V (blk_ivs) | 0.306 | 0.287 | 0.311 | 0.257 | 0.361 |
+| VCO at HOLD - VZ = 100 / 200 mV, MHz (blk_vco) | 108 / 210 | 91 / 178 | 88 / 188 | 128 / 230 | 79 / 164 |
+| Peak-detector loop phase margin, deg (pkd_loop) | 63.9 | 69.1 | 60.6 | 66.0 | 62.3 |
+| Bias reference ISNK, uA (blk_bias) | 9.67 | 7.38 | 12.47 | 9.08 | 10.22 |
+
+The word line ramps in 30.7 ns (10 to 90 %) at tt in test mode (blk_row). The tt column of the
+row is from the current word-line cap; the other corners were run with the earlier 24 ns ramp. The row's peak
+current at the fast corner gives about 106 mV across RS, close to the 0.2 V signal range.
 
 ## Use
 
