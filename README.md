@@ -30,16 +30,16 @@ Every figure below is from a schematic simulation (no block is drawn yet) and na
 that produced it. Rows marked open are listed in `signoff/pending` with their reason.
 
 The run behind each figure is named in the last column: "CI" is the sign-off run of the
-committed tree (`signoff run signoff/kalagewatch.toml`, first full run on this design), "sim"
-a `signoff sim` of that bench alone at the corners shown, made after the benches' last fix and
-before the CI run.
+committed tree (`signoff run signoff/kalagewatch.toml` inside `.ci/run` on a clean clone, or the
+first full run where its figure did not change), "sim" a `signoff sim` of that bench alone at
+the corners shown, made after the benches' last fix and before the CI run.
 
 | Row | Limit | Result | Corner | Status | Run |
 |---|---|---|---|---|---|
 | function_typical | >= 0.05 %/mV | 0.117 %/mV (fresh 154, aged 145, delta -9, reading 51 mV with S27 = 0.115 %/mV) | tt | met | CI, top |
 | function_corners | 0 failures | 0 at tt, slow, fast, fs; 1 at sf (aged count above fresh) | all | open | CI, top |
-| shift20 | >= 1 % | 0.57 % tt, 5.7 % sf, 6.8 % fs; no figure at slow and fast | all | open | CI, chan |
-| monotonic | >= 0 % | -3.4 % tt, -5.9 % sf, -2.3 % fs | all | open | CI, chan |
+| shift20 | >= 1 % | 0.81 % tt, 2.80 % fast, 0.62 % sf, 0.45 % fs; no figure at slow | all | open | CI, chan |
+| monotonic | >= 0 % | -4.8 % tt, -2.8 % fast, -1.5 % sf, -1.4 % fs | all | open | CI, chan |
 | read50 | <= 15 mV | readings from about -34 to 83 mV for 50 mV (frequencies of the sim, read with S27 = 0.115 %/mV) | tt, -20/27/85 C, 8 samples | open | sim, read |
 | ripple | < 5 mV | 102 tt, 13.5 slow, 52 fast, 29 sf, 209 fs mV | all | open | sim, ripple |
 | header_drop | <= 10 mV | 1.0 mV | slow, 85 C | met | sim, hdr |
@@ -56,7 +56,8 @@ All figures are from schematics with estimated wire loads; no block is drawn yet
 weakness is kw_pkd: it holds HOLD 55 to 63 mV below the input's peak, so the held value
 follows the loop's lag instead of the row current. That makes the sweep non-monotonic and the
 small-shift readings erratic, and it is the cause named for most open rows in
-`signoff/pending`. The first full sign-off run took 39 minutes on 8 cores.
+`signoff/pending`. The first full sign-off run took 39 minutes on 8 cores, and `.ci/run` on a
+clean clone took 46 minutes and ended in SIGNOFF OPEN with both planted faults caught.
 
 ## Blocks
 
