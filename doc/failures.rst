@@ -66,8 +66,8 @@ Channel runs too slow for CI
 
 The first channel sweep took about one CPU second for each nanosecond, because a 20 ps print
 step also set ngspice's largest internal step. Benches now use a 0.5 ns print step, and each
-transient stops 36 VCO periods after the window opens, sized from the previous shift's
-frequency.
+transient stops 36 (chan) or 48 (read) VCO periods after the window opens, sized from the
+previous shift's frequency.
 
 Sensitivity depends on the integration method
 ---------------------------------------------

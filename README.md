@@ -84,8 +84,10 @@ measurement sequence, the logic's ports and what changed from the published 65 n
 
 ## Levels
 
-The block benches give these levels (schematic, `signoff sim` of each block bench at each corner;
-kw_ivs from blk_ivs, the row from blk_row, the VCO from blk_vco with kw_bias feeding it).
+The block benches give these levels (schematic; kw_ivs from blk_ivs, the row from blk_row, the
+VCO from blk_vco with kw_bias feeding it). They were run with `signoff sim` through short
+configurations that listed only the leaves under test; the block benches are not in
+`signoff/kalagewatch.toml`, so CI does not rerun them.
 
 | Quantity | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|
@@ -139,7 +141,7 @@ window of ten ripple periods (ripple); `scripts/kwmeas.py` holds this measuremen
 | pkd_loop | loop gain of the peak detector while it tracks | peak_loop_stability |
 | start | fast and slow supply ramps and an enable toggle | bias_startup |
 | cal | S27 against `cal/s27.inc` | cal_fresh (the project's own) |
-| blk_* | block benches of the leaves | level table only |
+| blk_* | block benches of the leaves, outside the sign-off configuration | level table only |
 
 The top bench runs two ngspice processes, because ngspice 45 cannot run a second transient
 with the same d_cosim instance; the fresh count of the first run is loaded through the logic's
