@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := rtl/kw_ctrl.sv
 
-.PHONY: all netlists top calibrate unit logic signoff test clean
+.PHONY: all netlists top calibrate blocks unit logic signoff test clean
 
 all: netlists top
 
@@ -25,6 +25,14 @@ build/xschem/%.spice: xschem/%.sch
 top: netlists
 	signoff sim signoff/kalagewatch.toml top --corner tt | tee build/top_tt.txt
 	@grep -E '^top tt:' build/top_tt.txt | tr ',' '\n' | grep -E 'fresh_count|aged_count|delta|reading_mv|errors'
+
+# Block benches of the leaves at one corner (make blocks CORNER=slow)
+CORNER ?= tt
+BLOCK_BENCHES := $(shell sed -n 's/^name = "\(blk_[a-z_]*\)"/\1/p' benches/blocks.toml)
+blocks: netlists
+	@for bench in $(BLOCK_BENCHES); do \
+	  signoff sim benches/blocks.toml $$bench --corner $(CORNER) || exit 1; \
+	done
 
 calibrate: netlists
 	$(PYTHON) scripts/calibrate.py
