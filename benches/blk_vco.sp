@@ -17,7 +17,7 @@ vitailpk itail_pk 0 0.6
 vilim ilim 0 0.6
 viwlt iwlt 0 0.6
 
-xdut hold vz itail imin en vco_out vddm 0 kw_vco
+xdut hold vz itail imin en en vco_out vddm 0 kw_vco
 cload vco_out 0 20f
 
 .options method=gear reltol=1e-4

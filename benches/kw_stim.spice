@@ -1,4 +1,17 @@
-* kalagewatch channel stimulus
+* kalagewatch channel stimulus, timed as kw_ctrl sequences a measurement
+
+* sequence at a 50 MHz clk, in clk cycles as kw_ctrl counts them
+.param tclk=20n t_start=20n
+.param bias_cycles=50 rail_cycles=10 reset_cycles=3 gap_cycles=2
+.param write_cycles=100 settle_cycles=5 run_cycles=4
+.param t_test={t_start + bias_cycles*tclk}
+.param t_rst={t_test + rail_cycles*tclk}
+.param t_rst_end={t_rst + reset_cycles*tclk}
+.param t_twr={t_rst_end + gap_cycles*tclk}
+.param t_twr_end={t_twr + write_cycles*tclk}
+.param t_run={t_twr_end + settle_cycles*tclk}
+.param t_win={t_run + run_cycles*tclk}
+.param tedge=0.1n
 
 * supplies
 vdda vdda 0 {vdda}
@@ -9,23 +22,26 @@ vddd vddd 0 {vdd}
 * counter input load
 cvco_load vco_out 0 10f
 
-* test sequence at the buffer inputs; the counting window opens at 370 ns
-ven b_en 0 pwl(0 0 10n 0 10.1n {vdd})
-vtest b_test 0 pwl(0 0 150n 0 150.1n {vdd} 340n {vdd} 340.1n 0)
-vpdrst b_pd_rst 0 pwl(0 0 170n 0 170.1n {vdd} 230n {vdd} 230.1n 0)
-vpren b_pre_n 0 pwl(0 0 240n 0 240.1n {vdd} 321n {vdd} 321.1n 0)
-vwe b_we 0 pwl(0 0 242n 0 242.1n {vdd} 320n {vdd} 320.1n 0)
-vwli b_wli 0 pwl(0 0 245n 0 245.1n {vdd} 305n {vdd} 305.1n 0)
+* sequencer outputs at the buffer inputs
+ven b_en 0 pwl(0 0 {t_start} 0 {t_start+tedge} {vdd})
+vtest b_test 0 pwl(0 0 {t_test} 0 {t_test+tedge} {vdd} {t_run} {vdd} {t_run+tedge} 0)
+vpdrst b_pd_rst 0 pwl(0 0 {t_rst} 0 {t_rst+tedge} {vdd} {t_rst_end} {vdd} {t_rst_end+tedge} 0)
+vrun b_run 0 pwl(0 0 {t_run} 0 {t_run+tedge} {vdd})
+
+* row controller's test write of ~P on twr, word line held until twr falls
+vpren b_pre_n 0 pwl(0 0 {t_twr} 0 {t_twr+tedge} {vdd} {t_twr_end+6n} {vdd} {t_twr_end+6n+tedge} 0)
+vwe b_we 0 pwl(0 0 {t_twr+2n} 0 {t_twr+2n+tedge} {vdd} {t_twr_end+5n} {vdd} {t_twr_end+5n+tedge} 0)
+vwli b_wli 0 pwl(0 0 {t_twr+5n} 0 {t_twr+5n+tedge} {vdd} {t_twr_end} {vdd} {t_twr_end+tedge} 0)
 vsae b_sae 0 0
 
-* complement of the held pattern on the data pins
+* complement of the held pattern P = 0x5A3C on the data pins
 vd0 b_d0 0 {vdd}
-vd1 b_d1 0 0
-vd2 b_d2 0 {vdd}
+vd1 b_d1 0 {vdd}
+vd2 b_d2 0 0
 vd3 b_d3 0 0
 vd4 b_d4 0 0
-vd5 b_d5 0 {vdd}
-vd6 b_d6 0 0
+vd5 b_d5 0 0
+vd6 b_d6 0 {vdd}
 vd7 b_d7 0 {vdd}
 vd8 b_d8 0 {vdd}
 vd9 b_d9 0 0
@@ -40,6 +56,7 @@ vd15 b_d15 0 {vdd}
 xbuf_en en b_en vddd 0 sg13g2_buf_1
 xbuf_test test b_test vddd 0 sg13g2_buf_1
 xbuf_pd_rst pd_rst b_pd_rst vddd 0 sg13g2_buf_1
+xbuf_run run b_run vddd 0 sg13g2_buf_1
 xbuf_pre_n pre_n b_pre_n vddd 0 sg13g2_buf_1
 xbuf_we we b_we vddd 0 sg13g2_buf_1
 xbuf_wli wli b_wli vddd 0 sg13g2_buf_1
@@ -61,14 +78,14 @@ xbuf_d13 d13 b_d13 vddd 0 sg13g2_buf_1
 xbuf_d14 d14 b_d14 vddd 0 sg13g2_buf_1
 xbuf_d15 d15 b_d15 vddd 0 sg13g2_buf_1
 
-* cells hold the pattern
+* cells hold P
 .ic v(xtop.xrow.xc0.q)=0 v(xtop.xrow.xc0.qb)={vdda}
-.ic v(xtop.xrow.xc1.q)={vdda} v(xtop.xrow.xc1.qb)=0
-.ic v(xtop.xrow.xc2.q)=0 v(xtop.xrow.xc2.qb)={vdda}
+.ic v(xtop.xrow.xc1.q)=0 v(xtop.xrow.xc1.qb)={vdda}
+.ic v(xtop.xrow.xc2.q)={vdda} v(xtop.xrow.xc2.qb)=0
 .ic v(xtop.xrow.xc3.q)={vdda} v(xtop.xrow.xc3.qb)=0
 .ic v(xtop.xrow.xc4.q)={vdda} v(xtop.xrow.xc4.qb)=0
-.ic v(xtop.xrow.xc5.q)=0 v(xtop.xrow.xc5.qb)={vdda}
-.ic v(xtop.xrow.xc6.q)={vdda} v(xtop.xrow.xc6.qb)=0
+.ic v(xtop.xrow.xc5.q)={vdda} v(xtop.xrow.xc5.qb)=0
+.ic v(xtop.xrow.xc6.q)=0 v(xtop.xrow.xc6.qb)={vdda}
 .ic v(xtop.xrow.xc7.q)=0 v(xtop.xrow.xc7.qb)={vdda}
 .ic v(xtop.xrow.xc8.q)=0 v(xtop.xrow.xc8.qb)={vdda}
 .ic v(xtop.xrow.xc9.q)={vdda} v(xtop.xrow.xc9.qb)=0

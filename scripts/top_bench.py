@@ -72,7 +72,7 @@ vdda vdda 0 {{vdda}}
 vddm vddm 0 {{vdd}}
 vddd vddd 0 {{vdd}}
 
-xtop en test pd_rst wli pre_n we sae {d_bus}
+xtop en test pd_rst run wli pre_n we sae {d_bus}
 + {q_bus} vco_out vdda vddm 0 kw_top
 
 * logic in Icarus

@@ -1,6 +1,6 @@
 * kalagewatch monitor channel
 
-.subckt kw_monitor EN TEST PD_RST IWLT VCO_OUT VDDA VDDAR VDDM VSS
+.subckt kw_monitor EN TEST PD_RST RUN IWLT VCO_OUT VDDA VDDAR VDDM VSS
 
 * header, steering and sense
 xhdr VDDA VSNS VDDAR TEST VSS kw_hdr
@@ -8,7 +8,7 @@ xivs VDDA VSNS VIV VZ ISNK EN VSS kw_ivs
 
 * peak detector and VCO
 xpkd VIV HOLD PD_RST ITAIL_PK ILIM EN VDDM VSS kw_pkd
-xvco HOLD VZ ITAIL_VCO IMIN EN VCO_OUT VDDM VSS kw_vco
+xvco HOLD VZ ITAIL_VCO IMIN EN RUN VCO_OUT VDDM VSS kw_vco
 
 * bias
 xbias EN ISNK ITAIL_PK ILIM ITAIL_VCO IMIN IWLT VDDM VSS kw_bias

@@ -28,14 +28,14 @@ T {enable inverter, minimum} 430 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=2u l=2u}
 C {lab_pin.sym} 700 30 0 0 {name=l8 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 660 0 0 1 {name=l9 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 700 -30 0 0 {name=l10 sig_type=std_logic lab=VDDM}
-C {lab_pin.sym} 700 0 0 0 {name=l11 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 700 -30 0 0 {name=l10 sig_type=std_logic lab=VDDB}
+C {lab_pin.sym} 700 0 0 0 {name=l11 sig_type=std_logic lab=VDDB}
 T {core mirror, long L for supply rejection} 770 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=2u l=2u}
 C {lab_pin.sym} 1040 30 0 0 {name=l12 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1000 0 0 1 {name=l13 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1040 -30 0 0 {name=l14 sig_type=std_logic lab=VDDM}
-C {lab_pin.sym} 1040 0 0 0 {name=l15 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 1040 -30 0 0 {name=l14 sig_type=std_logic lab=VDDB}
+C {lab_pin.sym} 1040 0 0 0 {name=l15 sig_type=std_logic lab=VDDB}
 T {core mirror, long L for supply rejection} 1110 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 0 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=4u l=1u}
 C {lab_pin.sym} 1380 -30 0 0 {name=l16 sig_type=std_logic lab=NG}
@@ -62,8 +62,8 @@ T {footer, stacks MN2 off} 430 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 260 0 0 {name=MPSU model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=0.15u l=20u}
 C {lab_pin.sym} 700 290 0 0 {name=l30 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 660 260 0 1 {name=l31 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 700 230 0 0 {name=l32 sig_type=std_logic lab=VDDM}
-C {lab_pin.sym} 700 260 0 0 {name=l33 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 700 230 0 0 {name=l32 sig_type=std_logic lab=VDDB}
+C {lab_pin.sym} 700 260 0 0 {name=l33 sig_type=std_logic lab=VDDB}
 T {weak pull-up, sub-uA} 770 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 260 0 0 {name=MNSS model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.5u}
 C {lab_pin.sym} 1040 230 0 0 {name=l34 sig_type=std_logic lab=SU}
@@ -86,8 +86,8 @@ T {off: start-up} 1790 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MP3 model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=2u l=2u}
 C {lab_pin.sym} 20 550 0 0 {name=l46 sig_type=std_logic lab=NO}
 C {lab_pin.sym} -20 520 0 1 {name=l47 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 20 490 0 0 {name=l48 sig_type=std_logic lab=VDDM}
-C {lab_pin.sym} 20 520 0 0 {name=l49 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 20 490 0 0 {name=l48 sig_type=std_logic lab=VDDB}
+C {lab_pin.sym} 20 520 0 0 {name=l49 sig_type=std_logic lab=VDDB}
 T {copy of core current} 90 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 520 0 0 {name=MN3 model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=1u l=2u}
 C {lab_pin.sym} 360 490 0 0 {name=l50 sig_type=std_logic lab=NO}
@@ -146,8 +146,8 @@ T {2 uA} 1110 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 780 0 0 {name=MPOP model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=0.3u l=0.13u}
 C {lab_pin.sym} 1380 810 0 0 {name=l86 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1340 780 0 1 {name=l87 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1380 750 0 0 {name=l88 sig_type=std_logic lab=VDDM}
-C {lab_pin.sym} 1380 780 0 0 {name=l89 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 1380 750 0 0 {name=l88 sig_type=std_logic lab=VDDB}
+C {lab_pin.sym} 1380 780 0 0 {name=l89 sig_type=std_logic lab=VDDB}
 T {off: core pMOS} 1450 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 780 0 0 {name=MNON model=sg13_lv_nmos spiceprefix=X ng=1 m=1 w=0.3u l=0.13u}
 C {lab_pin.sym} 1720 750 0 0 {name=l90 sig_type=std_logic lab=NG}
@@ -161,3 +161,9 @@ C {lab_pin.sym} -20 1040 0 1 {name=l95 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 20 1070 0 0 {name=l96 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1040 0 0 {name=l97 sig_type=std_logic lab=VSS}
 T {off: outputs} 90 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MHDR model=sg13_lv_pmos spiceprefix=X ng=1 m=1 w=4u l=0.5u}
+C {lab_pin.sym} 20 -210 0 0 {name=l400 sig_type=std_logic lab=VDDB}
+C {lab_pin.sym} -20 -240 0 1 {name=l401 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 20 -270 0 0 {name=l402 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 20 -240 0 0 {name=l403 sig_type=std_logic lab=VDDM}
+T {supply switch, ~5 mV drop at 20 uA, ~1.3 nA off at ff 85 C} 90 -260 0 0 0.2 0.2 {}

@@ -23,6 +23,9 @@ T {IMIN} -55 54 0 0 0.2 0.2 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=EN dir=in}
 L 4 -80 80 -60 80 {}
 T {EN} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=RUN dir=in}
+L 4 -80 90 -60 90 {}
+T {RUN} -55 84 0 0 0.2 0.2 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=VCO_OUT dir=out}
 L 4 -80 100 -60 100 {}
 T {VCO_OUT} -55 94 0 0 0.2 0.2 {}

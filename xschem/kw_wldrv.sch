@@ -195,8 +195,8 @@ C {lab_pin.sym} 440 600 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {strong fall in both modes} 510 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 600 0 0 {name=MMD
 l=1u
-w=2u
-ng=2
+w=8u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -205,7 +205,7 @@ C {lab_pin.sym} 860 570 0 1 {name=l57 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 820 600 0 0 {name=l58 sig_type=std_logic lab=IWLT}
 C {lab_pin.sym} 860 630 0 1 {name=l59 sig_type=std_logic lab=IWLT}
 C {lab_pin.sym} 860 600 0 1 {name=l60 sig_type=std_logic lab=VDDA}
-T {mirror diode for IWLT, long L for matching} 930 550 0 0 0.2 0.2 {}
+T {mirror diode for IWLT, 16 times the ramp source} 930 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 600 0 0 {name=MMO
 l=1u
 w=0.5u
@@ -218,7 +218,7 @@ C {lab_pin.sym} 1280 570 0 1 {name=l61 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1240 600 0 0 {name=l62 sig_type=std_logic lab=IWLT}
 C {lab_pin.sym} 1280 630 0 1 {name=l63 sig_type=std_logic lab=RMP}
 C {lab_pin.sym} 1280 600 0 1 {name=l64 sig_type=std_logic lab=VDDA}
-T {ramp source, IWLT/4} 1350 550 0 0 0.2 0.2 {}
+T {ramp source, IWLT/16, ~0.6 uA at tt, far above the driver's few nA off at ff 85 C} 1350 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=MSW
 l=0.13u
 w=0.5u
@@ -234,11 +234,11 @@ C {lab_pin.sym} 20 840 0 1 {name=l68 sig_type=std_logic lab=VDDA}
 T {ramp switch, minimum L, low drop} 90 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 840 0 0 {name=CWL
 model=cap_cmim
-w=6u
-l=6u
+w=20u
+l=20u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 420 810 0 1 {name=l69 sig_type=std_logic lab=WL}
 C {lab_pin.sym} 420 870 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {ramp cap, 10-90 % in ~30 ns at IWLT/4, slow enough for the peak detector} 510 790 0 0 0.2 0.2 {}
+T {ramp cap, ~1 V/us with the source: the cells flip quasi-statically, so the held peak is the pull-up current at the trip point} 510 790 0 0 0.2 0.2 {}
