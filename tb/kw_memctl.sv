@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module kw_memctl #(
-    parameter logic [15:0] PATTERN = 16'h5a5a
+    parameter logic [15:0] PATTERN = 16'h5a3c
 ) (
     input  logic [15:0] q,
     input  logic        twr,
@@ -38,13 +38,16 @@ module kw_memctl #(
 
   // Read, sense and compare
   task automatic read_row(input logic [15:0] expected, input string label);
+    logic [15:0] mismatch;
     pre_n = 1'b1;
     #1 wli = 1'b1;
     #6 sae = 1'b1;
     #1 wli = 1'b0;
     #5;
+    // Icarus miscounts $countones of an expression, so the difference is taken first.
+    mismatch = q ^ expected;
     if (q !== expected) begin
-      read_errors += $countones(q ^ expected) + (^q === 1'bx ? 1 : 0);
+      read_errors += $countones(mismatch) + (^q === 1'bx ? 1 : 0);
       $display("kw_memctl: %s read %h, expected %h", label, q, expected);
     end else begin
       $display("kw_memctl: %s read %h", label, q);
@@ -54,13 +57,15 @@ module kw_memctl #(
     #10;
   endtask
 
-  // Test write of the complement while the sequencer strobes twr
+  // Test write of the complement while the sequencer holds twr
+  // The word line stays on for as long as twr, so the slow test-mode ramp reaches its top.
   always @(posedge twr) begin
     pre_n = 1'b1;
     d     = ~PATTERN;
     #2 we = 1'b1;
     #3 wli = 1'b1;
-    #60 wli = 1'b0;
+    wait (!twr);
+    wli = 1'b0;
     #5 we = 1'b0;
     #1 pre_n = 1'b0;
   end

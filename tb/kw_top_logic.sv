@@ -2,10 +2,11 @@
 
 `timescale 1ns / 1ps
 
-// One input and one output vector for d_cosim; the first node listed is the top bit.
+// d_cosim takes one input and one output vector, and the first node listed is the top bit.
+// din is {vco, q[15:0]} and dout is {run, en, test, pd_rst, wli, pre_n, we, sae, d[15:0]}.
 module kw_top_logic (
     input  logic [16:0] din,
-    output logic [22:0] dout
+    output logic [23:0] dout
 );
 
   logic        clk = 1'b0;
@@ -15,7 +16,7 @@ module kw_top_logic (
   logic [15:0] fresh;
   logic        vco;
   logic [15:0] q;
-  logic        en, test, pd_rst, twr, busy, done, error;
+  logic        en, test, pd_rst, twr, run, busy, done, error;
   logic [15:0] count;
   logic signed [16:0] delta;
   logic        wli, pre_n, we, sae;
@@ -26,11 +27,11 @@ module kw_top_logic (
 
   assign vco  = din[16];
   assign q    = din[15:0];
-  assign dout = {en, test, pd_rst, wli, pre_n, we, sae, d};
+  assign dout = {run, en, test, pd_rst, wli, pre_n, we, sae, d};
 
   kw_ctrl ctrl (
       .clk, .rst_n, .start, .win_cycles, .fresh, .vco,
-      .en, .test, .pd_rst, .twr, .busy, .done, .error, .count, .delta
+      .en, .test, .pd_rst, .twr, .run, .busy, .done, .error, .count, .delta
   );
 
   kw_memctl memctl (.q, .twr, .wli, .pre_n, .we, .sae, .d);
@@ -67,8 +68,9 @@ module kw_top_logic (
       $display("kw_top_logic: error flag");
     end
 
-    // Restore the held pattern once test is low, then read it back
-    #20 memctl.write_row(memctl.PATTERN);
+    // Read the complement that the test write left, then restore the held pattern
+    #20 memctl.read_row(~memctl.PATTERN, "flipped");
+    memctl.write_row(memctl.PATTERN);
     memctl.read_row(memctl.PATTERN, "after");
     errors += memctl.read_errors;
 
