@@ -26,9 +26,11 @@ export CORE_AREA = 20 20 160 160
 export PLACE_DENSITY = 0.60
 
 # Clock tree
-# Liberty allows a fanout of 8, which binds the clock tree as well.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Liberty allows a fanout of 8, which binds the clock tree as well. At 100 um between buffers
+# the root drove all 16 leaf buffers, so the distance is 40 um. Dummy loads are left out
+# because their open outputs break the 1 fF min_capacitance of the Liberty.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 40 -dont_use_dummy_load
 
 # Routing
 export MAKE_TRACKS = $(KW_FLOW)/kw_ctrl_tracks.tcl

@@ -22,15 +22,16 @@ module kw_ctrl_tb;
 
   kw_ctrl dut (.*);
 
-  int BIAS_CYCLES = dut.BIAS_CYCLES;
-  int RAIL_CYCLES = dut.RAIL_CYCLES;
-  int RESET_CYCLES = dut.RESET_CYCLES;
-  int GAP_CYCLES = dut.GAP_CYCLES;
-  int WRITE_CYCLES = dut.WRITE_CYCLES;
+  // Copy the step lengths
+  int BIAS_CYCLES   = dut.BIAS_CYCLES;
+  int RAIL_CYCLES   = dut.RAIL_CYCLES;
+  int RESET_CYCLES  = dut.RESET_CYCLES;
+  int GAP_CYCLES    = dut.GAP_CYCLES;
+  int WRITE_CYCLES  = dut.WRITE_CYCLES;
   int SETTLE_CYCLES = dut.SETTLE_CYCLES;
-  int RUN_CYCLES = dut.RUN_CYCLES;
+  int RUN_CYCLES    = dut.RUN_CYCLES;
   int TIMEOUT_EXTRA = dut.TIMEOUT_EXTRA;
-  int MIN_WINDOW = dut.MIN_WINDOW;
+  int MIN_WINDOW    = dut.MIN_WINDOW;
 
   always #(CLK_NS / 2) clk = ~clk;
 
