@@ -195,6 +195,7 @@ module kw_ctrl #(
       win      <= next == WINDOW;
       busy     <= next != IDLE;
       vco_live <= next != IDLE;
+
       // Register the inputs at start
       if (state == IDLE && next == BIAS) begin
         window_q <= (win_cycles < 12'(MIN_WINDOW)) ? 12'(MIN_WINDOW) : win_cycles;
@@ -209,6 +210,7 @@ module kw_ctrl #(
         error <= vco_count == 16'hffff;
       end
 
+      // Subtract the fresh count as en and run fall
       if (state == STORE) begin
         delta <= $signed({1'b0, count}) - $signed({1'b0, fresh_q});
         done  <= 1'b1;
