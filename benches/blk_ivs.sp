@@ -2,9 +2,9 @@ kw_ivs block bench: gain, linearity, levels and step response
 
 * supplies, bias and enable
 vdda vdda 0 {vdda}
-ven en_src 0 {vdd}
+ven en_src 0 pwl(0 {vdd} 1.5u {vdd} 1.51u 0)
 ren en_src en 1k
-isnk isnk 0 10u
+isnk isnk 0 pwl(0 10u 1.5u 10u 1.51u 0)
 
 * row current stand-in, measured by vrow, and the next stage's input load
 vrow vsns row 0
@@ -76,11 +76,10 @@ meas tran tlast when error=band cross=last
 let settle_ns = 1e9 * (tlast - 210n)
 echo "settle_ns = $&settle_ns"
 
-* gate the stage off
-alter ven dc=0
-alter isnk dc=0
-op
-let idd_off_na = -1e9 * i(vdda)
+* gate the stage off at 1.5 us and average its supply current once settled
+tran 2n 4u
+meas tran idd_off avg i(vdda) from=3.5u to=4u
+let idd_off_na = -1e9 * idd_off
 echo "idd_off_na = $&idd_off_na"
 .endc
 .end

@@ -239,7 +239,7 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 640 750 0 0 {name=l65 sig_type=std_logic lab=EN_N}
 C {lab_pin.sym} 600 780 0 1 {name=l66 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 640 810 0 0 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 810 0 0 {name=l67 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 640 780 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 780 0 0 {name=MOFF1
 l=1u
@@ -284,9 +284,9 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 2320 750 0 0 {name=l81 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 2280 780 0 1 {name=l82 sig_type=std_logic lab=EN_N}
-C {lab_pin.sym} 2320 810 0 0 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 810 0 0 {name=l83 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 2320 780 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {off state: sinks to VSS} 2240 835 0 0 0.2 0.2 {}
+T {off state: sink gates to FOOT, so no path bypasses the footer} 2240 835 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1040 0 0 {name=MOFF5
 l=0.13u
 w=0.5u
@@ -296,17 +296,29 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 220 1010 0 0 {name=l85 sig_type=std_logic lab=NC}
 C {lab_pin.sym} 180 1040 0 1 {name=l86 sig_type=std_logic lab=EN_N}
-C {lab_pin.sym} 220 1070 0 0 {name=l87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 1070 0 0 {name=l87 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 220 1040 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1040 0 0 {name=MFT
-l=0.5u
-w=8u
-ng=2
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1040 0 0 {name=MFT1
+l=0.13u
+w=4u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 640 1010 0 0 {name=l89 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 600 1040 0 1 {name=l90 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 640 1070 0 0 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 1070 0 0 {name=l91 sig_type=std_logic lab=FM}
 C {lab_pin.sym} 640 1040 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {footer under the sinks: off with EN low, so their drains at VDDA see a negative Vgs} 560 1095 0 0 0.2 0.2 {}
+T {footer, stacked: sets the gated current alone, 6 mV at 18 uA slow} 560 1095 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=MFT2
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1060 1010 0 0 {name=l93 sig_type=std_logic lab=FM}
+C {lab_pin.sym} 1020 1040 0 1 {name=l94 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1060 1070 0 0 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 1040 0 0 {name=l96 sig_type=std_logic lab=VSS}
+T {minimum length: lv nMOS leak more per um when longer at ff 85 C} 980 1095 0 0 0.2 0.2 {}
