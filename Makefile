@@ -7,9 +7,9 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := rtl/kw_ctrl.sv
 
-.PHONY: all netlists top calibrate blocks unit logic signoff test clean
+.PHONY: all netlists layout top calibrate blocks unit logic signoff test clean
 
-all: netlists top
+all: netlists layout top
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,16 @@ build/xschem/%.spice: xschem/%.sch
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $< >/dev/null
 	@test -s $@ && grep -q '^\.subckt' $@
+
+# Drawn blocks, written by Magic under build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/kw_ivs.gds
+
+build/layout/kw_ivs.gds: layout/kw_ivs.tcl
+	@mkdir -p build/layout
+	@echo "layout $<"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/kw_ivs.log 2>&1
+	@test -s $@
 
 # Whole circuit at tt: fresh and 50 mV aged measurements with the logic in the loop
 top: netlists
@@ -46,7 +56,7 @@ logic:
 	vvp -n build/tb/kw_ctrl_tb | tee build/tb/kw_ctrl_tb.log
 	@grep -Eq '^[0-9]+ passed, 0 failed$$' build/tb/kw_ctrl_tb.log
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

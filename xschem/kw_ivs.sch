@@ -242,8 +242,8 @@ C {lab_pin.sym} 600 780 0 1 {name=l66 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 640 810 0 0 {name=l67 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 640 780 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 780 0 0 {name=MOFF1
-l=1u
-w=0.15u
+l=3.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
