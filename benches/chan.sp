@@ -8,13 +8,10 @@
 xtop en test pd_rst run wli pre_n we sae d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vco_out vdda vddm 0 kw_top
 
-* sequence times as nodes the control script can read
-vtwr t_twr 0 {t_twr}
-rtwr t_twr 0 1meg
-vtwre t_twr_end 0 {t_twr_end}
-rtwre t_twr_end 0 1meg
-vtwin t_win 0 {t_win}
-rtwin t_win 0 1meg
+* sequence times for the control script
+.csparam t_twr_cs={t_twr}
+.csparam t_twr_end_cs={t_twr_end}
+.csparam t_win_cs={t_win}
 
 * V(RS), the sensed voltage
 bvrs vrs 0 v=v(vdda)-v(xtop.xmon.vsns)
@@ -23,7 +20,7 @@ bvrs vrs 0 v=v(vdda)-v(xtop.xmon.vsns)
 
 .control
 set num_threads=1
-save v(vco_out) v(vddm) v(vrs) v(xtop.xmon.viv) v(xtop.xmon.hold) v(xtop.xmon.vz) v(t_twr) v(t_twr_end) v(t_win)
+save v(vco_out) v(vddm) v(vrs) v(xtop.xmon.viv) v(xtop.xmon.hold) v(xtop.xmon.vz)
 
 * drawn values of the stressed pull-ups of P = 0x5A3C
 let drawn = vector(16)
@@ -34,8 +31,9 @@ foreach c 0 1 6 7 8 10 13 15
   let drawn[$c] = @n.xtop.xrow.xc{$c}.xpur.nsg13_lv_pmos[delvto]
 end
 
-* window long enough for 32 periods at 40 MHz
-set t_stop = 4.4e-6
+* stop 12 periods into the window; the first shift guesses 60 MHz
+let t_first_stop = t_win_cs + 200e-9
+set t_stop = "$&t_first_stop"
 
 foreach shift 0 10 20 30 40 50 60 70 80 90 100
   * age every stressed pull-up
@@ -50,24 +48,34 @@ foreach shift 0 10 20 30 40 50 60 70 80 90 100
 
   * long steps through the quiet capture; the VCO's edges set the step in the window
   tran 1n $t_stop 0 10n
-
-  * the capture: V(RS) and VIV at their tops, HOLD when the ring starts
-  let tw0 = v(t_twr)[0]
-  let tw1 = v(t_twr_end)[0]
-  let twin = v(t_win)[0]
-  meas tran vrs_pk max v(vrs) from=$&tw0 to=$&tw1
-  meas tran viv_pk max v(xtop.xmon.viv) from=$&tw0 to=$&tw1
-  meas tran vz_v find v(xtop.xmon.vz) at=$&tw1
-  meas tran hold_v find v(xtop.xmon.hold) at=$&twin
-
-  * mean frequency over 30 periods after the window opens
   let vh = 0.5 * v(vddm)[0]
   let t_first = -1
   let t_last = -1
-  meas tran t_first when v(vco_out)=vh rise=2 from=$&twin
-  meas tran t_last when v(vco_out)=vh rise=32 from=$&twin
+  meas tran t_first when v(vco_out)=vh rise=2 from=$&t_win_cs
+  meas tran t_last when v(vco_out)=vh rise=12 from=$&t_win_cs
 
-  * bias core current at the end, so that a run from a wrong state shows
+  * rerun a shift that ended short of edges, twice as long
+  if t_last lt 0
+    echo "shift $shift: fewer than 12 VCO edges in the window, rerunning twice as long"
+    let t_long = t_win_cs + 400e-9
+    set t_stop = "$&t_long"
+    tran 1n $t_stop 0 10n
+    let vh = 0.5 * v(vddm)[0]
+    let t_first = -1
+    let t_last = -1
+    meas tran t_first when v(vco_out)=vh rise=2 from=$&t_win_cs
+    meas tran t_last when v(vco_out)=vh rise=12 from=$&t_win_cs
+  end
+
+  * the capture: V(RS) and VIV at their tops, HOLD when the ring starts
+  let tw0 = t_twr_cs
+  let tw1 = t_twr_end_cs
+  meas tran vrs_pk max v(vrs) from=$&tw0 to=$&tw1
+  meas tran viv_pk max v(xtop.xmon.viv) from=$&tw0 to=$&tw1
+  meas tran vz_v find v(xtop.xmon.vz) at=$&tw1
+  meas tran hold_v find v(xtop.xmon.hold) at=$&t_win_cs
+
+  * bias core current at the end; a run from a wrong state shows here
   let ibias_ua = 1e6 * abs(@n.xtop.xmon.xbias.xmn1.nsg13_lv_nmos[ids])
   echo "ibias_s{$shift}_ua = $&ibias_ua"
 
@@ -81,11 +89,15 @@ foreach shift 0 10 20 30 40 50 60 70 80 90 100
   echo "sig_s{$shift}_mv = $&sig_mv"
   echo "held_s{$shift} = $&held"
   echo "geff_s{$shift} = $&gain_eff"
+
+  * mean frequency over 10 periods after the window opens
   if t_last gt 0
-    let f_mhz = 30 / (t_last - t_first) / 1e6
+    let f_mhz = 10 / (t_last - t_first) / 1e6
     echo "f_s{$shift}_mhz = $&f_mhz"
+    let t_next = t_win_cs + 12.5 / (f_mhz * 1e6)
+    set t_stop = "$&t_next"
   else
-    echo "shift $shift: fewer than 32 VCO edges after the window opened"
+    echo "shift $shift: no frequency, the VCO gave fewer than 12 edges in the window"
   end
   destroy all
 end

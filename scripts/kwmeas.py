@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 # Cells of the held pattern whose left pull-up (the Q side) is stressed
-PATTERN = 0x5A5A
+PATTERN = 0x5A3C
 CELLS = 16
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")

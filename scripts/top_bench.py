@@ -13,8 +13,8 @@ import kwmeas  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SHIFT_MV = 50.0
-WINDOW_CYCLES = 100
-STOP_US = 2.9
+WINDOW_CYCLES = 32
+STOP_US = 4.8
 RUN_TIMEOUT_S = 3000
 
 LOGIC_SOURCES = ["rtl/kw_ctrl.sv", "tb/kw_memctl.sv", "tb/kw_top_logic.sv"]
@@ -45,7 +45,10 @@ def aging_lines(shift_v):
 def initial_state():
     # Start every cell in the complement of the pattern so the first write really flips it
     lines = []
-    vdda = float(os.environ.get("SIGNOFF_VDDA", "1.2"))
+    vdda_text = os.environ.get("SIGNOFF_VDDA", "")
+    if not vdda_text:
+        raise SystemExit("top_bench: SIGNOFF_VDDA is not set; run through signoff")
+    vdda = float(vdda_text)
     for cell in range(kwmeas.CELLS):
         bit = (kwmeas.PATTERN >> cell) & 1
         q = 0.0 if bit else vdda
@@ -57,7 +60,7 @@ def deck(header, netlist, shift_mv, fresh):
     d_bus = " ".join(f"d{i}" for i in range(16))
     q_bus = " ".join(f"q{i}" for i in range(16))
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    digital_out = ["en", "test", "pd_rst", "wli", "pre_n", "we", "sae"] + [f"d{i}" for i in range(15, -1, -1)]
+    digital_out = ["run", "en", "test", "pd_rst", "wli", "pre_n", "we", "sae"] + [f"d{i}" for i in range(15, -1, -1)]
     buffers = "\n".join(f"xbuf_{n} {n} b_{n} vddd 0 sg13g2_buf_1" for n in digital_out)
     return f"""* kalagewatch whole circuit, shift {shift_mv} mV
 .include {header}
