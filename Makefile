@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := rtl/kw_ctrl.sv
 
-.PHONY: all netlists layout top calibrate blocks unit logic signoff test clean
+.PHONY: all netlists layout rules top calibrate blocks unit logic signoff test clean
 
 all: netlists layout top
 
@@ -30,6 +30,14 @@ build/layout/kw_ivs.gds: layout/kw_ivs.tcl
 	@echo "layout $<"
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/kw_ivs.log 2>&1
 	@test -s $@
+
+# LU.b and wide-metal spacing measured by the project's own script on every drawn block
+RULE_CELLS := kw_ivs
+rules: layout
+	@for cell in $(RULE_CELLS); do \
+	  echo "rules $$cell"; \
+	  $(PYTHON) scripts/layout_rules.py --check build/layout/$$cell.gds $$cell || exit 1; \
+	done
 
 # Whole circuit at tt: fresh and 50 mV aged measurements with the logic in the loop
 top: netlists
@@ -62,7 +70,7 @@ signoff: netlists layout
 	  signoff run $$config || exit 1; \
 	done
 
-test: unit logic signoff
+test: unit logic rules signoff
 
 clean:
 	rm -rf build
