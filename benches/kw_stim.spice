@@ -13,6 +13,13 @@
 .param t_win={t_run + run_cycles*tclk}
 .param tedge=0.1n
 
+* sequence times and supplies for the control scripts
+.csparam t_twr_cs={t_twr}
+.csparam t_twr_end_cs={t_twr_end}
+.csparam t_win_cs={t_win}
+.csparam vdd_cs={vdd}
+.csparam vdda_cs={vdda}
+
 * supplies
 vdda vdda 0 {vdda}
 vddm vddm_dc 0 {vdd}

@@ -140,3 +140,41 @@ def _shift_table(shifts_mv, freqs):
         if not (math.isfinite(f) and f > 0):
             raise MeasureError(f"frequency {f} is not a positive number")
     return dict(zip(shifts, freqs))
+
+
+PARAM_LINE = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+CAL_NAMES = ("k_cal", "supply_low_v", "supply_low_ratio", "supply_high_v", "supply_high_ratio")
+
+
+def read_calibration(text):
+    """Constants of the per-die calibration from the committed include file."""
+    values = {}
+    for line in text.splitlines():
+        match = PARAM_LINE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError as exc:
+                raise MeasureError(f"calibration constant {match.group(1)} has no number") from exc
+    constants = dict(zip(CAL_NAMES, require(values, CAL_NAMES)))
+    if not constants["supply_low_v"] < 1.2 < constants["supply_high_v"]:
+        raise MeasureError("the supply correction must bracket 1.20 V")
+    if not (constants["k_cal"] > 0 and constants["supply_low_ratio"] > 0 and constants["supply_high_ratio"] > 0):
+        raise MeasureError("calibration constants must be positive")
+    return constants
+
+
+def supply_ratio(vdda, constants, nominal=1.2):
+    """Sensitivity at the array supply against 1.20 V, linear between the committed points."""
+    low_v, low = constants["supply_low_v"], constants["supply_low_ratio"]
+    high_v, high = constants["supply_high_v"], constants["supply_high_ratio"]
+    if not low_v - 1e-6 <= vdda <= high_v + 1e-6:
+        raise MeasureError(f"array supply {vdda} V is outside the calibrated range")
+    if vdda <= nominal:
+        return 1.0 + (low - 1.0) * (nominal - vdda) / (nominal - low_v)
+    return 1.0 + (high - 1.0) * (vdda - nominal) / (high_v - nominal)
+
+
+def die_sensitivity_pct_per_mv(base, stepped, step_mv, k_cal):
+    """The die's pull-up sensitivity: k times its relative sensitivity to an array-supply step."""
+    return k_cal * sensitivity_pct_per_mv(base, stepped, step_mv)

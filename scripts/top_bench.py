@@ -62,6 +62,8 @@ def deck(header, netlist, shift_mv, fresh):
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     digital_out = ["run", "en", "test", "pd_rst", "wli", "pre_n", "we", "sae"] + [f"d{i}" for i in range(15, -1, -1)]
     buffers = "\n".join(f"xbuf_{n} {n} b_{n} vddd 0 sg13g2_buf_1" for n in digital_out)
+    digital_in = ["vco"] + [f"q{i}" for i in range(15, -1, -1)]
+    inputs = "\n".join(f"xin_{n} c_{n} {'vco_out' if n == 'vco' else n} vddd 0 sg13g2_buf_1" for n in digital_in)
     return f"""* kalagewatch whole circuit, shift {shift_mv} mV
 .include {header}
 .include {netlist}
@@ -82,20 +84,23 @@ xtop en test pd_rst run wli pre_n we sae {d_bus}
 .model to_logic adc_bridge(in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=10p fall_delay=10p)
 .model to_pins dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)
 .model logic d_cosim simulation="ivlng" sim_args=["kw_top_logic" "+fresh={fresh}" "+window={WINDOW_CYCLES}"]
-ain [vco_out {buses('q')}] [l_vco {buses('l_q')}] to_logic
+ain [c_vco {buses('c_q')}] [l_vco {buses('l_q')}] to_logic
 alogic [l_vco {buses('l_q')}] [{' '.join('l_' + n for n in digital_out)}] logic
 aout [{' '.join('l_' + n for n in digital_out)}] [{' '.join('b_' + n for n in digital_out)}] to_pins
 
-* kit buffers drive every pin
+* kit buffers drive every pin, and take VCO_OUT and the row's outputs into the logic
 {buffers}
+{inputs}
 
 {initial_state()}
+
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 save v(vco_out) v(xtop.xmon.hold) v(xtop.xmon.vz) v(test) v(en)
 {aging_lines(shift_mv / 1000.0)}
-tran 0.5n {STOP_US}u
+tran 1n {STOP_US}u 0 1n
 meas tran hold_max max v(xtop.xmon.hold)
 echo "hold_max = $&hold_max"
 echo "done_run = 1"
