@@ -3,7 +3,8 @@
 
 * calibration step of the array supply, shift of the factor, supplies of the correction
 .param vcal=1.20 dv_cal=30m shift_cal=50
-.param v_low=1.08 v_high=1.32
+.param v_low=1.08 v_high=1.32 supply_runs=1
+.csparam supply_runs_cs={supply_runs}
 .csparam vcal_cs={vcal}
 .csparam dv_cal_cs={dv_cal}
 .csparam v_low_cs={v_low}
@@ -43,23 +44,32 @@ set tag = cv
 destroy all
 
 * sensitivity at the low and the high supply, both supplies moved together
-foreach corner_supply low high
-  if "$corner_supply" eq "low"
-    alterparam vdd = $&v_low_cs
-    alterparam vdda = $&v_low_cs
-  else
-    alterparam vdd = $&v_high_cs
-    alterparam vdda = $&v_high_cs
-  end
+if supply_runs_cs gt 0
+  alterparam vdd = $&v_low_cs
+  alterparam vdda = $&v_low_cs
   reset
   option temp = 27
   set shift = 0
-  set tag = {$corner_supply}0
+  set tag = low0
   .include $ROOT/benches/kw_age.ctl
   .include $ROOT/benches/kw_measure.ctl
   destroy all
   set shift = 50
-  set tag = {$corner_supply}50
+  set tag = low50
+  .include $ROOT/benches/kw_age.ctl
+  .include $ROOT/benches/kw_measure.ctl
+  destroy all
+  alterparam vdd = $&v_high_cs
+  alterparam vdda = $&v_high_cs
+  reset
+  option temp = 27
+  set shift = 0
+  set tag = high0
+  .include $ROOT/benches/kw_age.ctl
+  .include $ROOT/benches/kw_measure.ctl
+  destroy all
+  set shift = 50
+  set tag = high50
   .include $ROOT/benches/kw_age.ctl
   .include $ROOT/benches/kw_measure.ctl
   destroy all

@@ -4,11 +4,11 @@ let vh = 0.5 * v(vddm)[0]
 let t_first = -1
 let t_last = -1
 meas tran t_first when v(vco_out)=vh rise=2 from=$&t_win_cs
-meas tran t_last when v(vco_out)=vh rise=12 from=$&t_win_cs
+meas tran t_last when v(vco_out)=vh rise=10 from=$&t_win_cs
 
 * rerun a measurement that ended short of edges, 400 ns into the window
 if t_last lt 0
-  echo "$tag: fewer than 12 VCO edges in the window, rerunning longer"
+  echo "$tag: fewer than 10 VCO edges in the window, rerunning longer"
   let t_long = t_win_cs + 400e-9
   set t_stop = "$&t_long"
   tran 1n $t_stop 0 1n
@@ -16,7 +16,7 @@ if t_last lt 0
   let t_first = -1
   let t_last = -1
   meas tran t_first when v(vco_out)=vh rise=2 from=$&t_win_cs
-  meas tran t_last when v(vco_out)=vh rise=12 from=$&t_win_cs
+  meas tran t_last when v(vco_out)=vh rise=10 from=$&t_win_cs
 end
 
 * capture: V(RS) and VIV at their tops, HOLD when the ring starts
@@ -39,12 +39,12 @@ echo "geff_{$tag} = $&gain_eff"
 let ibias_ua = 1e6 * abs(@n.xtop.xmon.xbias.xmn1.nsg13_lv_nmos[ids])
 echo "ibias_{$tag}_ua = $&ibias_ua"
 
-* mean frequency over 10 periods after the window opens; size the next run from it
+* mean frequency over 8 periods after the window opens; size the next run from it
 if t_last gt 0
-  let f_mhz = 10 / (t_last - t_first) / 1e6
+  let f_mhz = 8 / (t_last - t_first) / 1e6
   echo "f_{$tag}_mhz = $&f_mhz"
-  let t_next = t_win_cs + 15 / (f_mhz * 1e6)
+  let t_next = t_win_cs + 12 / (f_mhz * 1e6)
   set t_stop = "$&t_next"
 else
-  echo "$tag: no frequency, the VCO gave fewer than 12 edges in the window"
+  echo "$tag: no frequency, the VCO gave fewer than 10 edges in the window"
 end

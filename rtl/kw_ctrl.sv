@@ -9,7 +9,7 @@ module kw_ctrl #(
     parameter int GAP_CYCLES    = 2,
     parameter int WRITE_CYCLES  = 100,
     parameter int SETTLE_CYCLES = 5,
-    parameter int RUN_CYCLES    = 4,
+    parameter int RUN_CYCLES    = 2,
     parameter int TIMEOUT_EXTRA = 64,
     parameter int MIN_WINDOW    = 16
 ) (

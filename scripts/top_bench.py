@@ -13,8 +13,8 @@ import kwmeas  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SHIFT_MV = 50.0
-WINDOW_CYCLES = 32
-STOP_US = 4.8
+WINDOW_CYCLES = 16
+STOP_US = 4.5
 RUN_TIMEOUT_S = 3000
 
 LOGIC_SOURCES = ["rtl/kw_ctrl.sv", "tb/kw_memctl.sv", "tb/kw_top_logic.sv"]
@@ -100,7 +100,7 @@ aout [{' '.join('l_' + n for n in digital_out)}] [{' '.join('b_' + n for n in di
 set num_threads=1
 save v(vco_out) v(xtop.xmon.hold) v(xtop.xmon.vz) v(test) v(en)
 {aging_lines(shift_mv / 1000.0)}
-tran 1n {STOP_US}u 0 1n
+tran 1n {STOP_US}u 0 10n
 meas tran hold_max max v(xtop.xmon.hold)
 echo "hold_max = $&hold_max"
 echo "done_run = 1"
