@@ -42,7 +42,7 @@ rules: layout
 # Whole circuit at tt: fresh and 50 mV aged measurements with the logic in the loop
 top: netlists
 	signoff sim signoff/kalagewatch.toml top --corner tt | tee build/top_tt.txt
-	@grep -E '^top tt:' build/top_tt.txt | tr ',' '\n' | grep -E 'fresh_count|aged_count|delta|reading_mv|errors'
+	@grep -E '^top tt:' build/top_tt.txt | tr ',' '\n' | grep -E 'fresh_count|aged_count|delta|shift_pct_per_mv|errors'
 
 # Block benches of the leaves at one corner (make blocks CORNER=slow)
 CORNER ?= tt

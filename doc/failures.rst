@@ -78,3 +78,106 @@ integration (f(0) 58.20 and 58.19 MHz), so the 27 C sensitivity moved from 0.158
 cause is the peak detector's lag: HOLD is captured on the rising edge of a loop that has not
 caught up, so the held value depends on fine timing. The benches now use gear integration, and
 S27 was recalibrated with it; the fix of the cause is the peak detector's tracking.
+
+Held value set by the stages' lag
+---------------------------------
+
+With the 30 ns test-mode word-line ramp the row current rose for about 12 ns and collapsed in
+about 2 ns at the flip, so kw_ivs and kw_pkd held 54 mV of a 114 mV peak at tt and a 20 mV
+shift moved f by 0.81 % (chan, tt, first cut). The word line now ramps at about 1 V/us in test
+mode (IWLT/16 into a 20 x 20 um cap_cmim, kw_wldrv), so the row current tops about 0.7 us
+after the write starts and the stages follow it. The VCO's ring is held by RUN during the
+capture.
+
+Peak sampled on the time-step grid
+----------------------------------
+
+With a 10 ns largest step the row current's top fell on the step grid: V(RS) read 71.40,
+70.84, 68.09 and 67.72 mV for 0 to 30 mV of aging and f went up from 20 to 30 mV (chan, tt).
+The cells flip within a nanosecond, so the last step before the flip sets the top. The
+benches now cap the step at 1 ns. A 2 ns cap gave HOLD within 0.1 % and f within 0.08 % of the
+1 ns run, a 10 ns cap 1.4 % lower (chan deck, tt, shift 0).
+
+Loose tolerance stops the run at the flip
+-----------------------------------------
+
+With ``reltol=1e-3`` the channel run stopped with 'timestep too small' on VCO_OUT at the
+cells' flip (chan deck, tt), although it ran four times faster. The benches keep
+``reltol=1e-4`` with gear integration.
+
+VCO periods dominate the run time
+---------------------------------
+
+A channel run spends about 100 time points on each VCO period, against about 1.5 points a
+nanosecond through the quiet capture (chan deck, tt, 0.6 us of running ring: 7693 of 11000
+points). The benches now release the ring two clk cycles before the window, as kw_ctrl does,
+and take f over eight periods.
+
+Leakage around kw_ivs's footer
+------------------------------
+
+kw_ivs leaked 27.5 nA gated at fast, 85 C, because its off-state pull-downs returned to VSS
+and let current run through MN0 around the footer (blk_ivs, fast). The pull-downs and the
+enable inverter now return to FOOT, and the footer is a stacked pair of minimum-length
+devices, which alone sets the off current (4.8 nA, blk_ivs, fast, from a transient).
+
+Long lv nMOS leak more
+----------------------
+
+Halo implants make a long sg13_lv_nmos leak more than a short one at ff, 85 C: 13 nA/um at
+L = 0.5 um against 1.9 nA/um at 0.13 um (single device, Vgs = 0, 1.32 V). A long-channel nMOS
+footer would have leaked more, so kw_ivs uses a minimum-length stack. The lv pMOS behaves as
+expected (4.2, 0.33 and 0.19 nA/um at 0.13, 0.5 and 1 um), so kw_vco, kw_bias and kw_pkd gate
+their supplies with a pMOS header at L = 0.5 um, the length with the least off current for a
+given on-resistance (about 1465 ohm x um at ss, -20 C).
+
+Magic's generators on small devices
+-----------------------------------
+
+Magic's IHP MOS generator draws DRC errors on l = 0.13 um devices of w <= 0.5 um when both gate
+contacts are drawn or a guard ring is added, and at w = 0.15 um in Metal1. Those devices in
+kw_ivs are drawn without a ring with the gate taken out on Metal1, and MOFF1 became
+0.5/3.3 um (the same W/L as 0.15/1 um).
+
+Clock tree after registering the inputs
+---------------------------------------
+
+Registering win_cycles and fresh at start raised the clk flops to about 114, and at 100 um
+between clock buffers the root drove 16 leaf buffers against the library's fanout limit of 8.
+The flow's figure still read 0 violations, because flow_bench.py does not read the violators
+report. The clock tree now has a buffer every 40 um and no dummy loads, whose open outputs
+broke the 1 fF minimum capacitance.
+
+Start lost after reset
+----------------------
+
+A start that rose in the first clk cycle after reset release was lost, because the start
+sampling flops were reset high. They now have no reset and sample start during reset too
+(tb/kw_ctrl_tb.sv, start held through reset).
+
+Held fraction of kw_pkd varies with the signal
+----------------------------------------------
+
+The rebuilt kw_pkd holds within 1.1 to 2.3 % of a 60 to 200 mV sawtooth's top, and its held
+fraction spreads 0.09 to 2.85 % over that range, against 1 % and 0.2 % (blk_pkd, every corner).
+Offsets of 0.3 to 2.4 mV from Vds mismatch in the pair's mirror and between the charger copy
+and the standing sink do not scale with the signal. Cascodes cut the offset but loaded the
+rectifier node and raised the overshoot on reset release to 5 to 11 mV, so they were taken
+out. A regulated mirror with light rectifier and charger-gate nodes is the fix still needed.
+
+Hold droop from gate current
+----------------------------
+
+HOLD rose 1.35 mV over 40 us at fast, 85 C, although T-switches keep the reset switch and the
+rectifier near zero volts (droop, fast). An operating point with HOLD forced to 0.22 V shows
+32 pA into HOLD, about 27 pA of it attributed by elimination to the gate current of the
+HOLD-side input device and 5.6 pA to the rectifier through the buffer's 2.5 mV offset. A
+smaller HOLD-side gate, or a tail bootstrapped to HOLD while holding, is the fix still needed.
+
+Overshoot on reset release
+--------------------------
+
+After PD_RST is released HOLD charges from VSS at the full 20 uA tail and overshoots VIV by
+1.6 mV at tt and 4.4 mV at fast (blk_pkd), against 0.5 mV. The charger gate and the rectifier
+node swing widely, which delays the stop. The overshoot is not fixed. VIV rises past it early in the
+slow ramp, so it does not set the held peak of a channel run.

@@ -79,11 +79,11 @@ def monotonic_min_step_pct(shifts_mv, freqs):
     return min(steps)
 
 
-def reading_mv(fresh, aged, s27_pct_per_mv):
-    """Shift read from a fresh and an aged value with the 27 C sensitivity (f falls with aging)."""
-    if not (math.isfinite(s27_pct_per_mv) and s27_pct_per_mv > 0):
-        raise MeasureError(f"sensitivity {s27_pct_per_mv} is not a positive number")
-    return -relative_change_pct(fresh, aged) / s27_pct_per_mv
+def reading_mv(fresh, aged, sensitivity_pct_per_mv):
+    """Shift read from a fresh and an aged value with the die's sensitivity (f falls with aging)."""
+    if not (math.isfinite(sensitivity_pct_per_mv) and sensitivity_pct_per_mv > 0):
+        raise MeasureError(f"sensitivity {sensitivity_pct_per_mv} is not a positive number")
+    return -relative_change_pct(fresh, aged) / sensitivity_pct_per_mv
 
 
 def sensitivity_pct_per_mv(fresh, aged, shift_mv):

@@ -132,14 +132,6 @@ def run(tag, header, netlist, shift_mv, fresh, workdir):
     return values, kwmeas.parse_figures(text)
 
 
-def read_s27():
-    text = (ROOT / "cal/s27.inc").read_text()
-    match = re.search(r"\.param\s+s27_pct_per_mv\s*=\s*([0-9.eE+-]+)", text)
-    if not match:
-        raise SystemExit("top_bench: cal/s27.inc holds no s27_pct_per_mv")
-    return float(match.group(1))
-
-
 def write_spiceinit(workdir):
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
@@ -181,8 +173,6 @@ def main():
     print(f"fresh_count = {fresh_count}")
     print(f"aged_count = {aged_count}")
     print(f"delta = {delta}")
-    if fresh_count > 0:
-        print(f"reading_mv = {kwmeas.reading_mv(fresh_count, aged_count, read_s27()):.2f}")
     print(f"shift_pct_per_mv = {shift_pct_per_mv:.5f}")
     print(f"errors = {errors}")
 
