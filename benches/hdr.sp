@@ -5,30 +5,57 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/kw_stim.spice
 
+* Shorten kw_stim's write to a normal one of two clk cycles. This line must follow the
+* include, because the last definition of a parameter wins.
+.param write_cycles=2
+.param t_after=20n
+
+* write times for the control script
+.csparam t_twr_cs={t_twr}
+.csparam t_twr_end_cs={t_twr_end}
+.csparam t_end_cs={t_twr_end + t_after}
+
 xtop en test pd_rst run wli pre_n we sae d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vco_out vdda vddm 0 kw_top
 
+.options method=gear reltol=1e-4
+
 .control
 set num_threads=1
-save v(vdda) v(xtop.vddar) v(xtop.xrow.xc0.q) v(xtop.xrow.xc1.q)
+save v(vdda) v(xtop.vddar)
+save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(xtop.xrow.xc{$c}.q)
+end
 
-* test and the monitor stay off; the write of the complement uses the fast word line
-alter @vtest[pwl] = [ 0 0 1u 0 ]
+* hold the monitor off and test low, so the word line rises fast
 alter @ven[pwl] = [ 0 0 1u 0 ]
-tran 0.1n 340n
-let drop = v(vdda) - v(xtop.vddar)
-meas tran drop_peak max drop from=235n to=340n
-meas tran drop_idle find drop at=235n
-let drop_mv = 1000 * drop_peak
-let idle_mv = 1000 * drop_idle
-echo "drop_mv = $&drop_mv"
-echo "idle_drop_mv = $&idle_mv"
+alter @vtest[pwl] = [ 0 0 1u 0 ]
+alter @vpdrst[pwl] = [ 0 0 1u 0 ]
+alter @vrun[pwl] = [ 0 0 1u 0 ]
+tran 0.1n $&t_end_cs 0 2n
 
-* cells 0 and 1 must now hold the complement
-meas tran q0_end find v(xtop.xrow.xc0.q) at=335n
-meas tran q1_end find v(xtop.xrow.xc1.q) at=335n
+* peak drop across the header while the row writes
+let drop = v(vdda) - v(xtop.vddar)
+meas tran drop_peak max drop from=$&t_twr_cs to=$&t_end_cs
+meas tran drop_idle find drop at=$&t_twr_cs
+let drop_mv = 1000 * drop_peak
+let idle_drop_mv = 1000 * drop_idle
+echo "idle_drop_mv = $&idle_drop_mv"
+echo "drop_mv = $&drop_mv (limit <= 10 mV)"
+
+* count the cells that did not flip from P to their data pin's value
 let vh = 0.5 * v(vdda)[0]
-let write_errors = (q0_end lt vh) + (q1_end gt vh)
-echo "write_errors = $&write_errors"
+let write_errors = 0
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran q_start find v(xtop.xrow.xc{$c}.q) at=$&t_twr_cs
+  meas tran q_end find v(xtop.xrow.xc{$c}.q) at=$&t_end_cs
+  meas tran d_end find v(d{$c}) at=$&t_end_cs
+  if ((q_end gt vh) ne (d_end gt vh)) or ((q_start gt vh) eq (d_end gt vh))
+    echo "cell $c did not write"
+    let write_errors = write_errors + 1
+  end
+end
+echo "write_errors = $&write_errors (limit 0)"
 .endc
 .end

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Write the 27 C sensitivity constant from the cal bench at tt"""
 
+import csv
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -12,17 +14,48 @@ import kwmeas  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/kalagewatch.toml"
 TARGET = ROOT / "cal/s27.inc"
+RUN = ROOT / "build/signoff/kalagewatch.sim.cal/spec"
+LOG = RUN / "cal/tt/run.log"
+VALUES = RUN / "values.csv"
+
+
+def measured_move(started):
+    """cal_fresh figure that this run wrote, or None"""
+    if not VALUES.exists() or VALUES.stat().st_mtime < started:
+        return None
+    with VALUES.open(newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row.get("row") == "cal_fresh":
+                try:
+                    return float(row["value"])
+                except (KeyError, TypeError, ValueError):
+                    return None
+    return None
 
 
 def main():
     print("calibrate: cal bench at tt", flush=True)
+
+    # File times come from the kernel's coarse clock and can lag time() by a tick
+    started = time.time() - 1.0
     result = subprocess.run(["signoff", "sim", CONFIG, "cal", "--corner", "tt"], cwd=ROOT,
                             capture_output=True, text=True)
     print(result.stdout, end="")
-    log = ROOT / "build/signoff/kalagewatch.sim.cal/spec/cal/tt/run.log"
-    if not log.exists():
-        raise SystemExit(f"calibrate: no run log at {log}")
-    figures = kwmeas.parse_figures(log.read_text(errors="replace"))
+
+    # Accept exit 1 only for a measured cal_fresh miss, the very case a recalibration is for
+    if result.returncode != 0:
+        move = measured_move(started)
+        if result.returncode != 1 or move is None:
+            print(result.stderr, end="", file=sys.stderr)
+            raise SystemExit(f"calibrate: signoff sim exited with {result.returncode}")
+        print(f"calibrate: cal_fresh missed with a move of {move} %, recalibrating", flush=True)
+
+    # Refuse a log left by an earlier run, which a failed simulation would leave in place
+    if not LOG.exists():
+        raise SystemExit(f"calibrate: no run log at {LOG}")
+    if LOG.stat().st_mtime < started:
+        raise SystemExit(f"calibrate: {LOG} is older than this run")
+    figures = kwmeas.parse_figures(LOG.read_text(errors="replace"))
     f0, f50 = kwmeas.require(figures, ["f_s0_mhz", "f_s50_mhz"])
     s27 = kwmeas.sensitivity_pct_per_mv(f0, f50, 50.0)
     TARGET.write_text(
