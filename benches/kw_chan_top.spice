@@ -13,3 +13,6 @@ bvrs vrs 0 v=v(vdda)-v(xtop.xmon.vsns)
 btemp temp_now 0 v=temper
 
 .options method=gear reltol=1e-4
+
+* defined start: the gated blocks' inner supplies begin discharged, as after a long idle
+.ic v(xtop.xmon.xvco.vddv)=0 v(xtop.xmon.xbias.vddb)=0 v(xtop.xmon.xpkd.vddi)=0

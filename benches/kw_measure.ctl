@@ -1,5 +1,13 @@
 * one measurement of the channel, printed under $tag
 tran 1n $t_stop 0 1n
+
+* rerun a transient that stopped short with a finer step, which moves it off the failing point
+let t_end = time[length(time) - 1]
+let t_want = 0.999 * $t_stop
+if t_end lt t_want
+  echo "$tag: transient stopped at $&t_end, rerunning with a 0.5 ns step"
+  tran 1n $t_stop 0 0.5n
+end
 let vh = 0.5 * v(vddm)[0]
 let t_first = -1
 let t_last = -1

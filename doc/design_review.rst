@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had no part in it, working concrete
-cases through it by reading. A second reading of the plan added cases C1 to C4. Each finding
+cases through it by reading. A second reading of the plan added cases C1 to C4. Findings R9 to
+R20 and R26 came from a review of the first whole-channel cut, read as netlists and waveforms with
+short transients at four corners, and R21 to R25 from a review of the revised plan. Each finding
 below is kept with its severity, the fix taken and the test or run that covers it. Where the
 covering run is not built yet, the item is listed in ``signoff/pending``.
 
@@ -75,20 +77,111 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
      - costs CI time
      - Short transients sized from the measured frequency; 2 us windows only in top.
      - Wall time of the CI run, recorded in the README
+   * - R9
+     - With the 30 ns test-mode word-line ramp the row current is a 12 ns sawtooth, and the held value is set by the lag of kw_ivs and kw_pkd (54 of 114 mV held at tt, 0.81 % for 20 mV).
+     - blocks shift20, monotonic, read50, ripple, function_corners
+     - The word line ramps at about 1 V/us in test mode (IWLT/16 into a 20 x 20 um cap_cmim), so the row current tops about 0.7 us after the write starts. The ring is held by RUN during the capture. kw_pkd was rebuilt as a transconductance loop with a standing-current rectifier.
+     - chan at every corner prints V(RS), VIV, HOLD, the held fraction and f per shift; blk_pkd with a slow sawtooth
+   * - R10
+     - chan and read measured f on a sequence other than kw_ctrl's, so their f(0) did not match top's count.
+     - every chain row
+     - benches/kw_stim.spice holds kw_ctrl's timing in cycles (bias settle shortened to 10 cycles, see the stimulus); f is taken over eight periods from the window's opening.
+     - chan's f(0) against top's fresh count at tt
+   * - R11
+     - pkd_loop biased kw_pkd from ideal sinks at one easy point.
+     - peak_loop_stability shown at one point
+     - kw_pkd biased by kw_bias; the charger's current swept from tracking to 15 uA and VIV over 0.1 to 0.33 V; the worst margin and its point are printed.
+     - pkd_loop at every corner
+   * - R12
+     - top wrote P back before reading, so a test write that did not flip passed.
+     - function_corners can pass falsely
+     - The row is read back expecting ~P right after the measurement, then P is written back and read.
+     - top at every corner
+   * - R13
+     - win_cycles changed mid-window, a start edge caught by part of the logic, and a time-out's count leaking into the next reading gave wrong counts or a hung block.
+     - wrong counts with no error
+     - win_cycles and fresh registered at start, >= compares, error on a full count, start taken from one sampling flop, rst_n through a synchroniser, the VCO domain held in reset while idle.
+     - tb/kw_ctrl_tb.sv cases for each sequence (95 checks)
+   * - R14
+     - The logic bench could not fail on the sequence.
+     - logic bench blind to the sequence
+     - A monitor of the order and gaps of en, test, pd_rst, twr, run and the window, one pulse each; the count within one edge; delta at fresh = 65535 and 0; the time-out at exactly win_cycles + 64.
+     - tb/kw_ctrl_tb.sv; the bench around the model is pending
+   * - R15
+     - flow_violations can read 0 on a bad route.
+     - false flow pass
+     - Not fixed yet: the flow bench does not read the violators report or check_setup, and the count's crossing has no datapath-only bound.
+     - Listed in ``signoff/pending``
+   * - R16
+     - P = 0x5A5A is its own bit reversal.
+     - a reversed bus passes
+     - P = 0x5A3C in every bench, the memory controller and the measurement code.
+     - top; chan
+   * - R17
+     - Per-node off switches left about 25 nA in each block at fast, 85 C.
+     - gated_leakage 96 nA
+     - One switch on each block's supply: pMOS headers at L = 0.5 um on kw_vco, kw_bias and kw_pkd, a stacked minimum-length footer on kw_ivs (long lv nMOS leak more).
+     - leak at fast, 85 C, per block from a transient
+   * - R18
+     - One S27 from the typical chain cannot read 50 mV at the other corners.
+     - read50 away from tt
+     - Per-die calibration (case C1).
+     - read at every corner
+   * - R19
+     - Two phases combined by their root sum of squares miss a rectified part.
+     - ripple can pass falsely
+     - Four phases referred to the cells' flip; the largest error.
+     - ripple at every corner
+   * - R20
+     - bias_startup was shown on stand-in loads on one supply.
+     - bias_startup on the wrong loads
+     - Each output feeds its real consumer on its real supply; VDDA rising after VDDM is a case; each output is printed against its nominal.
+     - start at every corner
+   * - R21
+     - The VDDA step that calibrates the die also moves the opposite pull-up and everything else on VDDA, so k differs between corners.
+     - read50_corners
+     - k simulated at the five corners at 27 C with the cal bench; the spread decides whether k must depend on what the die shows.
+     - cal at five corners (recorded in the datasheet); read at every corner
+   * - R22
+     - VDDA 1.32 V with VDDM 1.08 V at -20 C may clip HOLD.
+     - shift20 and monotonic at the supply crossing
+     - Crossing runs of the block benches, outside CI.
+     - make crossings, recorded in doc/crossings.rst
+   * - R23
+     - Leakage next to C_H moves HOLD over the product's 40 us window.
+     - read50 at 85 C in the product
+     - T-switches keep the reset switch and the rectifier at zero volts; the droop is a project row.
+     - droop at fast and fs, 85 C (row pkd_droop)
+   * - R24
+     - The first capture criterion needed a 7 to 40 us ramp.
+     - the capture criterion
+     - The held fraction may vary at most 0.5 % over shift and temperature.
+     - chan prints the held fraction per shift
+   * - R25
+     - Per-die calibration and four ripple phases raise the CPU count.
+     - CI time
+     - f over eight periods, the ring released two cycles before the window, a 10-cycle bias settle in the benches, 1 ns steps only as needed.
+     - the CI run's wall time, recorded in the README
+   * - R26
+     - The channel's operating point did not converge at slow, and one run started from a wrong state.
+     - every row at slow
+     - The gated blocks' inner supplies start discharged (.ic), and every channel run prints the bias core's current.
+     - chan and read at slow print the bias current
    * - C1
      - One S27 from the typical chain at 1.20 V reads 50 mV as about 38 mV at ff, 1.32 V,
        85 C and about 70 mV at slow, 1.08 V, -20 C, because the slope changes with process
        and supply and the fresh count removes only the offset.
      - blocks read50 away from tt
-     - Not fixed yet. A per-die sensitivity calibration at 27 C with a simulated supply
-       correction is needed, and read50 must then run at all five corners.
-     - Listed in ``signoff/pending``
+     - Per-die calibration at 27 C and 1.20 V: the die's relative sensitivity to a 30 mV step
+       of its array supply, times the factor k of the typical chain, with a supply correction
+       for the reading's supply. k and the correction come from ``make calibrate``.
+     - read at every corner (rows read50 and read50_corners); cal at tt (row cal_fresh)
    * - C2
      - The ripple bench ran one ripple phase, but the peak detector captures the ripple at
        one instant; a bench whose ripple crosses zero at the capture passes by chance.
      - blocks ripple
-     - The ripple bench runs two phases 90 degrees apart, referred to the time at which the
-       peak is captured, and reports the root sum of squares of the two frequency errors.
+     - The ripple bench runs four phases 90 degrees apart, referred to the cells' flip, and
+       reports the largest frequency error (R19).
      - ripple at every corner
    * - C3
      - With test still high during the window, a later array write raises HOLD to an unaged
@@ -104,6 +197,6 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
        about 9 mV (1 sigma).
      - blocks read50 in the product
      - The fresh count is defined for the same row and held pattern as well as temperature,
-       supply and window, and the memory controller must store and load it by pattern. A
-       bench with a changed pattern is not built yet.
+       supply and window, and the memory controller must store and load it by pattern. The
+       datasheet states the rule. A bench with a changed pattern is not built yet.
      - Listed in ``signoff/pending``
