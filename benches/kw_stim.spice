@@ -5,7 +5,7 @@
 * same signal with both (124.451 mV) and the quiet microsecond costs a fifth of a run.
 .param tclk=20n t_start=20n
 .param bias_cycles=10 rail_cycles=10 reset_cycles=3 gap_cycles=2
-.param write_cycles=100 settle_cycles=5 run_cycles=2
+.param write_cycles=75 settle_cycles=5 run_cycles=2
 .param t_test={t_start + bias_cycles*tclk}
 .param t_rst={t_test + rail_cycles*tclk}
 .param t_rst_end={t_rst + reset_cycles*tclk}

@@ -7,7 +7,7 @@ module kw_ctrl #(
     parameter int RAIL_CYCLES   = 10,
     parameter int RESET_CYCLES  = 3,
     parameter int GAP_CYCLES    = 2,
-    parameter int WRITE_CYCLES  = 100,
+    parameter int WRITE_CYCLES  = 75,
     parameter int SETTLE_CYCLES = 5,
     parameter int RUN_CYCLES    = 2,
     parameter int TIMEOUT_EXTRA = 64,

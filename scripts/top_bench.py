@@ -14,7 +14,7 @@ import kwmeas  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 SHIFT_MV = 50.0
 WINDOW_CYCLES = 16
-STOP_US = 4.5
+STOP_US = 4.0
 RUN_TIMEOUT_S = 3000
 
 LOGIC_SOURCES = ["rtl/kw_ctrl.sv", "tb/kw_memctl.sv", "tb/kw_top_logic.sv"]
