@@ -23,16 +23,17 @@ build/xschem/%.spice: xschem/%.sch
 
 # Drawn blocks, written by Magic under build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/kw_ivs.gds
+DRAWN := kw_ivs kw_pkd
+layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
 
-build/layout/kw_ivs.gds: layout/kw_ivs.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@echo "layout $<"
-	@magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/kw_ivs.log 2>&1
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	@test -s $@
 
 # LU.b and wide-metal spacing measured by the project's own script on every drawn block
-RULE_CELLS := kw_ivs
+RULE_CELLS := kw_ivs kw_pkd
 rules: layout
 	@for cell in $(RULE_CELLS); do \
 	  echo "rules $$cell"; \

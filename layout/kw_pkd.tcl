@@ -1,0 +1,308 @@
+# kw_pkd layout
+
+set out build/layout
+file mkdir $out
+cellname delete kw_pkd
+load kw_pkd -silent
+snap internal
+units microns
+
+# Place a generated device and note where its pins are
+set pins [dict create]
+proc place {name type x y args} {
+    global pins
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$type $name {*}$args
+    select cell $name
+    lassign [select bbox] x0 y0 x1 y1
+    set cx [expr {($x0 + $x1) / 2.0}]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    set def [instance list celldef $name]
+    switch -glob $type {
+        *mos {set labels {D G S B}}
+        default {set labels {C1 C2}}
+    }
+    load $def
+    select top cell
+    foreach label $labels {
+        findlabel $label
+        lassign [box values] lx ly
+        dict set pins $name $label [list [expr {$cx + $lx}] [expr {$cy + $ly}]]
+    }
+    load kw_pkd
+    return [list $x0 $y0 $x1 $y1]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+# Vertical metal2 wire ending on a via2 to the track at yt
+proc drop {x y yt {start 0.0}} {
+    set h 0.1
+    if {$yt < $y} {
+        set lo [expr {$yt - 0.2}]; set hi [expr {$y + $start}]
+    } else {
+        set lo [expr {$y - $start}]; set hi [expr {$yt + 0.2}]
+    }
+    rect metal2 [expr {$x - $h}] $lo [expr {$x + $h}] $hi
+    rect via2 [expr {$x - $h}] [expr {$yt - $h}] [expr {$x + $h}] [expr {$yt + $h}]
+}
+
+# Source and drain: via2 on the device's strip, metal4 down to the track, so the
+# wire clears the gate's lower contact. Narrow devices get more metal1 below the
+# strip for the minimum area.
+proc drop4 {x y yt {extend 0}} {
+    if {$extend} {
+        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.6}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal3 [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal4 [expr {$x - 0.1}] [expr {$yt - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+}
+
+# Tracks: one metal3 line for each net in each channel
+set spans [dict create]
+proc tap {channel net x} {
+    global spans
+    if {[dict exists $spans $channel $net]} {
+        lassign [dict get $spans $channel $net] lo hi
+        dict set spans $channel $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    } else {
+        dict set spans $channel $net [list $x $x]
+    }
+}
+
+# Supply tracks are 1 um wide and keep 0.5 um to their neighbours, clear of the
+# 0.24 um spacing that wide Metal3 needs. HOLD runs between VSS and its own buffered
+# copy in both channels, because a few fF to D or VIV move the held value by mV.
+set lower_nets {VSS HOLD HBUF VDDM VDDI EN_N ITAIL TAIL ILIM VC TB NA NB GR P D DS Z H TR BA PD_RST_N RM}
+set upper_nets {EN EN_N ITAIL ILIM VIV TAIL NB GR VC P TR D H Z BA PD_RST PD_RST_N HBUF HOLD}
+set wide_nets {VSS VDDM VDDI}
+proc track_width {net} {
+    global wide_nets
+    if {[lsearch $wide_nets $net] >= 0} {return 1.0}
+    return 0.3
+}
+set lower_y [dict create]
+set edge -0.85
+foreach net $lower_nets {
+    set w [track_width $net]
+    dict set lower_y $net [expr {$edge - $w / 2.0}]
+    set edge [expr {$edge - $w - 0.5}]
+}
+proc track_y {channel net} {
+    global lower_y upper_nets upper_base
+    if {$channel eq "lower"} {
+        return [dict get $lower_y $net]
+    }
+    return [expr {$upper_base + 0.8 * [lsearch $upper_nets $net]}]
+}
+
+# Devices by well, left to right: name, W, L, drain gate source. Multi-finger devices
+# are drawn as single-finger units in parallel.
+set groups {
+    VDDM {
+        MEP 0.5 0.13 {EN_N EN VDDM}
+        MHDR1 4 0.5 {VDDI EN_N VDDM}
+        MHDR2 4 0.5 {VDDI EN_N VDDM}
+        MHDR3 4 0.5 {VDDI EN_N VDDM}
+        MHDR4 4 0.5 {VDDI EN_N VDDM}
+    }
+    VDDI {
+        MPT1A 4 1 {TAIL ITAIL VDDI}
+        MPT0A 4 1 {ITAIL ITAIL VDDI}
+        MPT1B 4 1 {TAIL ITAIL VDDI}
+        MPL0A 4 1 {ILIM ILIM VDDI}
+        MPL0B 4 1 {ILIM ILIM VDDI}
+        MPT1C 4 1 {TAIL ITAIL VDDI}
+        MPT0B 4 1 {ITAIL ITAIL VDDI}
+        MPT1D 4 1 {TAIL ITAIL VDDI}
+        MPR 0.8 1 {VC ILIM VDDI}
+        MPB 1.6 1 {TB ILIM VDDI}
+    }
+    TAIL {
+        DUM1 5 0.3 {TAIL TAIL TAIL}
+        MIVA 5 0.3 {NA VIV TAIL}
+        MIHA 5 0.3 {NB HOLD TAIL}
+        MIHB 5 0.3 {NB HOLD TAIL}
+        MIVB 5 0.3 {NA VIV TAIL}
+        MIVC 5 0.3 {NA VIV TAIL}
+        MIHC 5 0.3 {NB HOLD TAIL}
+        MIHD 5 0.3 {NB HOLD TAIL}
+        MIVD 5 0.3 {NA VIV TAIL}
+        DUM2 5 0.3 {TAIL TAIL TAIL}
+    }
+    TB {
+        MB1 4 0.5 {BA HOLD TB}
+        MB2 4 0.5 {HBUF HBUF TB}
+    }
+    VDDI {
+        MIRP 0.5 0.13 {PD_RST_N PD_RST VDDI}
+        MPOFF 1 0.13 {P PD_RST_N VDDI}
+        MPD 1 0.5 {P P VDDI}
+        MCH 1 0.5 {D P VDDI}
+        MPS 1 0.5 {Z P VDDI}
+        MPH 0.3 0.13 {H Z VDDI}
+        MPT 0.3 0.13 {TR H VDDI}
+    }
+    RISERS {}
+    VSS {
+        MNBA 4 1 {NB NB VSS}
+        MNAA 4 1 {NA NB VSS}
+        MNAB 4 1 {NA NB VSS}
+        MNBB 4 1 {NB NB VSS}
+        MN0 0.8 1 {NA GR VSS}
+        MNR1 0.8 1 {GR GR VSS}
+        MNR2 2 0.13 {VC VC GR}
+        MNC 2 0.13 {P VC NA}
+        MNZ 0.4 1 {Z GR VSS}
+        MNH 0.3 0.13 {H Z VSS}
+        MNT 0.3 0.13 {TR H VSS}
+        MB3 1 2 {BA BA VSS}
+        MB4 1 2 {HBUF BA VSS}
+        MEN 0.15 0.13 {EN_N EN VSS}
+        MIRN 0.5 0.13 {PD_RST_N PD_RST VSS}
+        MSK 0.8 1 {DS GR VSS}
+        MSW 0.3 0.13 {D TR DS}
+        MS2 0.3 0.13 {D H HBUF}
+        MS3 0.3 0.13 {RM PD_RST_N HBUF}
+        MR2 0.5 0.13 {RM PD_RST VSS}
+        MR1 0.5 0.13 {HOLD PD_RST RM}
+        MS1 0.15 0.13 {D D HOLD}
+    }
+}
+
+# Transistor row: each well apart from the next by at least 3 um, the input pair's
+# units in common centroid between two dummies
+set x 2.0
+set row_top 0
+foreach {bulk list} $groups {
+    # Leave room for the risers between the pMOS and the nMOS, where most nets meet
+    if {$bulk eq "RISERS"} {
+        set riser_x [expr {$x - 1.0}]
+        set x [expr {$x + 0.8 * [llength $upper_nets] + 2.0}]
+        continue
+    }
+    if {$bulk eq "VSS"} {set type sg13_lv_nmos} {set type sg13_lv_pmos}
+    foreach {name w l nets} $list {
+        # Short or narrow devices: no ring, whose implant crowds the gate end, and a
+        # well or substrate tie of their own beside them
+        set short [expr {$l < 0.5 || $w < 1}]
+        if {$short} {set x [expr {$x + 1.6}]}
+        if {$short} {set options {guard 0 topc 1 botc 0 viagate 0}} {set options {guard 1}}
+        lassign [place $name $type $x 2.0 w $w l $l nf 1 {*}$options] x0 y0 x1 y1
+        lassign [dict get $pins $name G] gx gy
+        if {$short} {
+            # Gate contact up on metal1 to a via clear of the drain and source straps
+            rect metal1 [expr {$gx - 0.13}] $gy [expr {$gx + 0.13}] [expr {$gy + 0.7}]
+            rect via1 [expr {$gx - 0.1}] [expr {$gy + 0.4}] [expr {$gx + 0.1}] [expr {$gy + 0.6}]
+            dict set pins $name G [list $gx [expr {$gy + 0.5}]]
+        } else {
+            # Give the unused lower gate contact its minimum metal2 area
+            set bottom [expr {$y0 + $y1 - $gy}]
+            rect metal2 [expr {$gx - 0.14}] [expr {$bottom - 0.5}] [expr {$gx + 0.14}] $bottom
+        }
+        set row_top [expr {max($row_top, $y1)}]
+        lassign $nets d g s
+        foreach pin {D S} net [list $d $s] {
+            lassign [dict get $pins $name $pin] px py
+            drop4 $px $py [track_y lower $net] $short
+            tap lower $net $px
+        }
+        set gate($name) [concat [dict get $pins $name G] $g]
+        set cy [expr {($y0 + $y1) / 2.0}]
+        if {$short} {
+            # Tie beside the device: an n-tap in a well stretched over it for the pMOS,
+            # a p-tap for the nMOS
+            if {$bulk eq "VSS"} {
+                rect psd [expr {$x0 - 1.3}] [expr {$cy - 0.3}] [expr {$x0 - 0.7}] [expr {$cy + 0.3}]
+                rect psc [expr {$x0 - 1.2}] [expr {$cy - 0.2}] [expr {$x0 - 0.8}] [expr {$cy + 0.2}]
+            } else {
+                rect nwell [expr {$x0 - 1.6}] [expr {min($y0, $cy - 0.6)}] $x1 [expr {max($y1, $cy + 0.6)}]
+                rect nsc [expr {$x0 - 1.2}] [expr {$cy - 0.2}] [expr {$x0 - 0.8}] [expr {$cy + 0.2}]
+            }
+            rect via1 [expr {$x0 - 1.1}] [expr {$cy - 0.1}] [expr {$x0 - 0.9}] [expr {$cy + 0.1}]
+            drop [expr {$x0 - 1.0}] $cy [track_y lower $bulk] 0.2
+            tap lower $bulk [expr {$x0 - 1.0}]
+        } else {
+            # Bulk: a pad on the ring's left side
+            lassign [dict get $pins $name B] bx by
+            set rx [expr {$x0 + 0.31 + 0.15}]
+            rect metal1 [expr {$rx - 0.45}] [expr {$by + 0.6}] [expr {$rx + 0.08}] [expr {$by + 1.1}]
+            rect via1 [expr {$rx - 0.37}] [expr {$by + 0.75}] [expr {$rx - 0.17}] [expr {$by + 0.95}]
+            drop [expr {$rx - 0.27}] [expr {$by + 0.85}] [track_y lower $bulk] 0.2
+            tap lower $bulk [expr {$rx - 0.27}]
+        }
+        set x [expr {$x1 + 1.2}]
+    }
+    set x [expr {$x + 3.0}]
+}
+
+# Gates to the upper channel
+set upper_base [expr {$row_top + 1.5}]
+foreach name [array names gate] {
+    lassign $gate($name) gx gy net
+    drop $gx $gy [track_y upper $net] 0.15
+    tap upper $net $gx
+}
+
+# Risers join the nets that have a track in both channels
+set cap_x [expr {$x + 4.0}]
+set x $riser_x
+foreach net $upper_nets {
+    if {[lsearch $lower_nets $net] < 0} continue
+    drop $x [track_y lower $net] [track_y upper $net] 0.2
+    rect via2 [expr {$x - 0.1}] [expr {[track_y lower $net] - 0.1}] [expr {$x + 0.1}] [expr {[track_y lower $net] + 0.1}]
+    tap lower $net $x
+    tap upper $net $x
+    set x [expr {$x + 0.8}]
+}
+
+# C_H beside the rectifier end of the row: MIM top plate to HOLD, bottom plate to VSS
+place CH cap_cmim $cap_x 4.0 w 26 l 26
+lassign [dict get $pins CH C1] tx ty
+set island_x [expr {$tx + 13.6 + 2.0}]
+rect metal6 [expr {$tx - 1.0}] [expr {$ty - 1.0}] [expr {$island_x + 1.0}] [expr {$ty + 1.0}]
+rect metal5 [expr {$island_x - 0.8}] [expr {$ty - 0.8}] [expr {$island_x + 0.8}] [expr {$ty + 0.8}]
+rect via5 [expr {$island_x - 0.4}] [expr {$ty - 0.4}] [expr {$island_x + 0.4}] [expr {$ty + 0.4}]
+foreach {px py net} [list $island_x $ty HOLD [expr {$tx - 13.1}] $ty VSS] {
+    rect metal5 [expr {$px - 0.3}] [expr {$py - 0.3}] [expr {$px + 0.3}] [expr {$py + 0.3}]
+    rect via4 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
+    rect metal4 [expr {$px - 0.3}] [expr {$py - 1.5}] [expr {$px + 0.3}] [expr {$py + 0.3}]
+    rect via3 [expr {$px - 0.15}] [expr {$py - 1.35}] [expr {$px + 0.15}] [expr {$py - 1.05}]
+    rect metal3 [expr {$px - 0.3}] [expr {$py - 2.7}] [expr {$px + 0.3}] [expr {$py - 0.9}]
+    rect via2 [expr {$px - 0.1}] [expr {$py - 2.5}] [expr {$px + 0.1}] [expr {$py - 2.3}]
+    drop $px [expr {$py - 2.4}] [track_y lower $net] 0.2
+    tap lower $net $px
+}
+
+# Draw the tracks
+foreach channel {lower upper} {
+    dict for {net span} [dict get $spans $channel] {
+        lassign $span lo hi
+        set yt [track_y $channel $net]
+        if {$channel eq "lower"} {set h [expr {[track_width $net] / 2.0}]} {set h 0.15}
+        rect metal3 [expr {$lo - 0.15}] [expr {$yt - $h}] [expr {$hi + 0.15}] [expr {$yt + $h}]
+    }
+}
+
+# Port labels on the tracks
+set index 1
+foreach {channel net} {upper VIV lower HOLD upper PD_RST lower ITAIL lower ILIM upper EN lower VDDM lower VSS} {
+    lassign [dict get $spans $channel $net] lo hi
+    set yt [track_y $channel $net]
+    box ${lo}um [expr {$yt - 0.15}]um [expr {$lo + 0.3}]um [expr {$yt + 0.15}]um
+    label $net c metal3
+    port make $index
+    incr index
+}
+
+select top cell
+gds write $out/kw_pkd.gds
+puts "kw_pkd written to $out"
+quit -noprompt
