@@ -78,8 +78,8 @@ proc tap {channel net x} {
 }
 
 # Supply tracks are 1 um wide and keep 0.5 um to their neighbours, clear of the
-# 0.24 um spacing that wide Metal3 needs. HOLD runs between VSS and its own buffered
-# copy in both channels, because a few fF to D or VIV move the held value by mV.
+# 0.24 um spacing that wide Metal3 needs. HOLD's tracks have only VSS and HBUF beside
+# them, because a few fF to D or VIV move the held value by about 1 mV.
 set lower_nets {VSS HOLD HBUF VDDM VDDI EN_N ITAIL TAIL ILIM VC TB NA NB GR P D DS Z H TR BA PD_RST_N RM}
 set upper_nets {EN EN_N ITAIL ILIM VIV TAIL NB GR VC P TR D H Z BA PD_RST PD_RST_N HBUF HOLD}
 set wide_nets {VSS VDDM VDDI}
