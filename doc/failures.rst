@@ -135,9 +135,13 @@ Magic's generators on small devices
 -----------------------------------
 
 Magic's IHP MOS generator draws DRC errors on l = 0.13 um devices of w <= 0.5 um when both gate
-contacts are drawn or a guard ring is added, and at w = 0.15 um in Metal1. Those devices in
-kw_ivs are drawn without a ring with the gate taken out on Metal1, and MOFF1 became
-0.5/3.3 um (the same W/L as 0.15/1 um).
+contacts are drawn or a guard ring is added, and the drain and source strips of w <= 0.3 um
+devices miss Metal1's minimum area (M1.d), with 0.4 um ties missing pSD.k. The small devices in
+kw_ivs and kw_pkd are drawn without a ring, with the gate taken out on Metal1, Metal1 laid under
+the strips, and ties on a 0.6 um pad. kw_ivs's MOFF1 became 0.5/3.3 um (the same W/L as
+0.15/1 um) before the Metal1 fix was found. In kw_pkd, HOLD's first track ran beside D and VIV
+(5.4 and 2.5 fF) and the extracted capture error reached 3.09 % at slow; HOLD now runs only beside
+VSS and the buffered copy of HOLD (pkd_capture, slow, 1.22 %).
 
 Clock tree after registering the inputs
 ---------------------------------------
