@@ -12,7 +12,7 @@
 
 .control
 set num_threads=1
-save v(vco_out) v(vddm) v(vrs) v(xtop.xmon.viv) v(xtop.xmon.hold) v(xtop.xmon.vz)
+save v(vco_out) v(vddm) v(vrs) v(xtop.xmon.viv) v(xtop.xmon.hold) v(xtop.xmon.vz) v(xtop.xrow.xc2.q)
 
 .include $ROOT/benches/kw_drawn.ctl
 let t_first_stop = t_win_cs + 200e-9

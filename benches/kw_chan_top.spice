@@ -14,5 +14,9 @@ btemp temp_now 0 v=temper
 
 .options method=gear reltol=1e-4
 
+* A failed operating point at slow fell back to a transient one that ignored the .ic lines and
+* started the row from the previous run's end, holding ~P; 1 Tohm on every node lets it converge.
+.options rshunt=1e12
+
 * defined start: the gated blocks' inner supplies begin discharged, as after a long idle
 .ic v(xtop.xmon.xvco.vddv)=0 v(xtop.xmon.xbias.vddb)=0 v(xtop.xmon.xpkd.vddi)=0

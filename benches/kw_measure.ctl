@@ -43,6 +43,16 @@ echo "sig_{$tag}_mv = $&sig_mv"
 echo "held_{$tag} = $&held"
 echo "geff_{$tag} = $&gain_eff"
 
+* the test write must have flipped the row (cell 2 holds 1 in P)
+meas tran q_before find v(xtop.xrow.xc2.q) at=$&t_twr_cs
+meas tran q_after find v(xtop.xrow.xc2.q) at=$&t_twr_end_cs
+let flipped = (q_before gt 0.5 * vdda_cs) and (q_after lt 0.5 * vdda_cs)
+echo "flipped_{$tag} = $&flipped"
+if flipped eq 0
+  echo "$tag: the test write did not flip the row from P"
+  let t_last = -1
+end
+
 * bias core current at the end; a run from a wrong state shows here
 let ibias_ua = 1e6 * abs(@n.xtop.xmon.xbias.xmn1.nsg13_lv_nmos[ids])
 echo "ibias_{$tag}_ua = $&ibias_ua"

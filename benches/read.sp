@@ -8,7 +8,7 @@
 
 .control
 set num_threads=1
-save v(vco_out) v(vddm) v(vrs) v(xtop.xmon.viv) v(xtop.xmon.hold) v(xtop.xmon.vz) v(temp_now)
+save v(vco_out) v(vddm) v(vrs) v(xtop.xmon.viv) v(xtop.xmon.hold) v(xtop.xmon.vz) v(xtop.xrow.xc2.q) v(temp_now)
 
 .include $ROOT/benches/kw_drawn.ctl
 let vdd_run = vdd_cs
