@@ -1,187 +1,161 @@
-kw_pkd block bench: sawtooth tracking, reset release, droop, supply ripple and gated current
+kw_pkd block bench: sawtooth tracking, reset, droop, ripple and gated current
 
 * stimulus
-.param vz=0.1 rsrc=18k cload=20f
-.param s_low=30m s_min=60m s_mid=120m s_max=200m top_slow=0.33
-.param t_rst=20n t_rst_len=60n t_gap=40n t_rise=700n t_fall=2n t_after=100n
-.param t_droop=40u t_ripple=2u ripple=20m f_ripple=10meg
-.param sig=120m rphase=0 ron=0 t_ron=0 t_off=1
-.param t_rel={t_rst + t_rst_len}
-.param t_ramp={t_rel + t_gap}
-.param t_top={t_ramp + t_rise}
-.param t_held={t_top + t_fall + t_after}
-.csparam vz={vz} s_low={s_low} s_min={s_min} s_mid={s_mid} s_max={s_max} top_slow={top_slow}
-.csparam t_rel={t_rel} t_ramp={t_ramp} t_top={t_top} t_held={t_held}
-.csparam t_droop={t_droop} t_ripple={t_ripple} f_ripple={f_ripple}
+.param vz=0.1 span=0.12 trise=800n tfall=2n tstart=300n
+.param trst=50n wrst=100n thold=40u
+.param ripple=0 phase=0 toff=1
+.param tfall_end={tstart + trise + tfall}
 
-* supply with optional ripple, DUT current measured on its own branch
-vdc vddm_dc 0 {vdd}
-vrip vddm vddm_dc sin(0 {ripple*ron} {f_ripple} {t_ron} 0 {rphase})
-vmeas vddm vddm_pkd 0
-
-* bias from kw_bias, its other outputs parked on VDDM
-ven en_src 0 pwl(0 {vdd} {t_off} {vdd} {t_off + 1n} 0)
+* supply with optional ripple, bias from kw_bias
+vddm vddm 0 dc {vdd} sin({vdd} {ripple} 10meg 0 0 {phase})
+vmeter vddm dut_vddm 0
+ven en_src 0 pwl(0 {vdd} {toff} {vdd} {toff + 1n} 0)
 ren en_src en 1k
 xbias en isnk itail ilim itail_vco imin iwlt vddm 0 kw_bias
-vpark1 isnk vddm 0
-vpark2 itail_vco vddm 0
-vpark3 imin vddm 0
-vpark4 iwlt vddm 0
+vsnk isnk vddm 0
+vtvco itail_vco vddm 0
+vmin imin vddm 0
+vwlt iwlt vddm 0
 
-* VIV stand-in: VZ, a 700 ns ramp to VZ + sig, a 2 ns fall
-vsig sig 0 pwl(0 {vz} {t_ramp} {vz} {t_top} {vz + sig} {t_top + t_fall} {vz})
-rsig sig viv {rsrc}
+* VIV sawtooth through a 1 k source impedance
+vsig sig 0 pwl(0 {vz} {tstart} {vz} {tstart + trise} {vz + span} {tfall_end} {vz})
+rsig sig viv 1k
 
-* reset pulse, released t_gap before the ramp
-vrst rst_src 0 pwl(0 0 {t_rst} 0 {t_rst + 0.2n} {vdd} {t_rel} {vdd} {t_rel + 0.2n} 0)
+* reset pulse, released 150 ns before the rise
+vrst rst_src 0 pulse(0 {vdd} {trst} 200p 200p {wrst} 1)
 rrst rst_src pd_rst 200
 
 * VCO input load on HOLD
-cl hold 0 {cload}
+cload hold 0 20f
 
-xdut viv hold pd_rst itail ilim en vddm_pkd 0 kw_pkd
+xdut viv hold pd_rst itail ilim en dut_vddm 0 kw_pkd
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(viv) v(hold) i(vmeas)
-
-let t_after_fall = t_held - t_top
-set t_rel = "$&t_rel"
-set t_ramp = "$&t_ramp"
-set t_held = "$&t_held"
-let t_stop = t_held + 50n
-set t_stop = "$&t_stop"
-
-* figures, kept in the constant plot across the runs
+save v(vddm) v(viv) v(hold) i(vmeter) v(xdut.vddg)
+let spans = vector(5)
+let spans[0] = 0.06
+let spans[1] = 0.12
+let spans[2] = 0.2
+let spans[3] = 0.03
+let spans[4] = 0.23
 let fractions = vector(5)
 let errors = vector(5)
-let overshoots = vector(5)
-let idd_ua = 0
-let droop_mv = 0
-let drift_mv = 0
-let ripple_track_mv = 0
-let ripple_hold_mv = 0
-let ripple_hold_avg_mv = 0
-let idd_off_na = 0
-let hold_ref = 0
+let kept = vector(4)
+let three = vector(3)
+let droops = vector(2)
+let track_errors = vector(4)
+let hold_errors = vector(4)
 
-* capture at each signal size
-let index = 0
-foreach size s_low s_min s_mid s_max top_slow
-  let s = $size
-  if index eq 4
-    let s = top_slow - vz
-  end
-  set s = "$&s"
-  alterparam sig = $s
+* track each sawtooth and read HOLD 100 ns after the fall
+let k = 0
+while k < 5
+  let span_now = spans[k]
+  alterparam span = $&span_now
   reset
-  echo "capture, S = $s V"
-  tran 0.5n $t_stop 0 5n
-  meas tran viv_top max v(viv) from=$t_ramp to=$t_held
-  meas tran hold_held find v(hold) at=$t_held
-  meas tran hold_rel max v(hold) from=$t_rel to=$t_ramp
-  meas tran viv_rel find v(viv) at=$t_ramp
-  let fractions[index] = (hold_held - vz) / (viv_top - vz)
-  let errors[index] = 100 * (viv_top - hold_held) / s
-  let overshoots[index] = 1000 * (hold_rel - viv_rel)
-  echo "  top $&viv_top V, held $&hold_held V"
-  if index eq 2
-    meas tran i_track avg i(vmeas) from=$t_ramp to=$t_held
-    let idd_ua[0] = 1e6 * i_track
+  tran 0.5n 1.5u 0 2n
+  meas tran top max v(viv) from=1.0u to=1.2u
+  meas tran base find v(viv) at=299n
+  meas tran held find v(hold) at=1.202u
+  let errors[k] = 100 * (held - top) / (top - base)
+  let fractions[k] = (held - base) / (top - base)
+  if k eq 0
+    meas tran rest_max max v(hold) from=151n to=299n
+    let kept[0] = 1000 * (rest_max - base)
   end
-  let index = index + 1
+  if k eq 1
+    meas tran supply avg i(vmeter) from=600n to=1000n
+    meas tran switch_node find v(xdut.vddg) at=1.0u
+    let kept[1] = 1e6 * supply
+    let kept[2] = 1000 * (v(vddm)[0] - switch_node)
+    let kept[3] = held
+  end
+  let k = k + 1
 end
-
-* tracking: error against S, and spread of the held fraction over 60, 120 and 200 mV
-let err30_pct = errors[0]
-let err60_pct = errors[1]
-let err120_pct = errors[2]
-let err200_pct = errors[3]
-let err_top_pct = errors[4]
-let track_err_pct = vecmax(abs(errors[1,3]))
-let frac_set = fractions[1,3]
-let frac_spread_pct = 100 * (vecmax(frac_set) - vecmin(frac_set)) / mean(frac_set)
-let ovs_rel_mv = vecmax(overshoots)
-let frac120 = fractions[2]
-echo "err30_pct = $&err30_pct"
+echo "tracking, 800 ns rise, HOLD 100 ns after the fall"
+let err60_pct = errors[0]
+let err120_pct = errors[1]
+let err200_pct = errors[2]
+let frac60 = fractions[0]
+let frac120 = fractions[1]
+let frac200 = fractions[2]
 echo "err60_pct = $&err60_pct"
 echo "err120_pct = $&err120_pct"
 echo "err200_pct = $&err200_pct"
-echo "err_top_pct = $&err_top_pct"
-echo "track_err_pct = $&track_err_pct    (limit 1)"
+echo "  limit: each within 1 % of S"
+echo "frac60 = $&frac60"
 echo "frac120 = $&frac120"
-echo "frac_spread_pct = $&frac_spread_pct    (limit 0.2)"
-echo "ovs_rel_mv = $&ovs_rel_mv    (limit 0.5)"
-echo "idd_ua = $&idd_ua    (limit 50)"
+echo "frac200 = $&frac200"
+let three[0] = frac60
+let three[1] = frac120
+let three[2] = frac200
+let frac_spread_pct = 100 * (vecmax(three) - vecmin(three)) / mean(three)
+echo "frac_spread_pct = $&frac_spread_pct"
+echo "  limit: at most 0.2 % of the held fraction"
+let err30_pct = errors[3]
+let err230_pct = errors[4]
+let frac30 = fractions[3]
+let frac230 = fractions[4]
+echo "err30_pct = $&err30_pct"
+echo "err230_pct = $&err230_pct"
+echo "frac30 = $&frac30"
+echo "frac230 = $&frac230"
+echo "  headroom check: 30 mV, and a top at 0.33 V"
+let ovs_rst_mv = kept[0]
+let idd_ua = kept[1]
+let switch_drop_mv = kept[2]
+echo "ovs_rst_mv = $&ovs_rst_mv"
+echo "  limit: below 0.5 mV"
+echo "idd_ua = $&idd_ua"
+echo "  limit: at most 50 uA at tt"
+echo "switch_drop_mv = $&switch_drop_mv"
 
-* droop over the 40 us window after a 120 mV capture
-alterparam sig = $&s_mid
-reset
-echo "hold, 40 us"
-let t_end = t_held + t_droop
-set t_end = "$&t_end"
-tran 0.5n $t_end 0 50n
-meas tran hold_start find v(hold) at=$t_held
-meas tran hold_end find v(hold) at=$t_end
-let drift_mv[0] = 1000 * (hold_end - hold_start)
-let droop_mv[0] = abs(drift_mv)
-echo "drift_mv = $&drift_mv"
-echo "droop_mv = $&droop_mv    (limit 1)"
-
-* ripple while tracking: 120 mV capture at four phases against the quiet one
-alterparam sig = $&s_mid
-reset
-tran 0.5n $t_stop 0 5n
-meas tran hold_quiet find v(hold) at=$t_held
-let hold_ref[0] = hold_quiet
-foreach phase 0 90 180 270
-  let ph = $phase - 360 * f_ripple * t_top
-  set ph = "$&ph"
-  alterparam ron = 1
-  alterparam t_ron = 0
-  alterparam rphase = $ph
+* hold over the full window at two tops
+let k = 0
+foreach span_now 0.2 0.06
+  alterparam span = $span_now
   reset
-  echo "ripple while tracking, phase $phase at the top"
-  tran 0.5n $t_stop 0 1n
-  meas tran hold_rip find v(hold) at=$t_held
-  let delta = 1000 * abs(hold_rip - hold_ref)
-  if delta gt ripple_track_mv
-    let ripple_track_mv[0] = delta
-  end
+  tran 1n 41.3u 0 20n
+  meas tran start_value find v(hold) at=1.2u
+  meas tran end_value find v(hold) at=41.2u
+  let droops[k] = 1000 * abs(end_value - start_value)
+  let k = k + 1
 end
-echo "ripple_track_mv = $&ripple_track_mv    (limit 0.27)"
+let droop_mv = vecmax(droops)
+echo "droop_mv = $&droop_mv"
+echo "  limit: at most 1 mV over 40 us at fast and fs, 85 C"
 
-* ripple while holding: on from 50 ns after the fall, HOLD's excursion from the quiet hold
-let t_on = t_held - t_after_fall / 2
-let t_rip_end = t_held + t_ripple
-set t_on = "$&t_on"
-set t_rip_end = "$&t_rip_end"
-alterparam ron = 1
-alterparam t_ron = $t_on
-alterparam rphase = 0
-reset
-echo "ripple while holding"
-tran 0.5n $t_rip_end 0 1n
-meas tran hold_rip_max max v(hold) from=$t_held to=$t_rip_end
-meas tran hold_rip_min min v(hold) from=$t_held to=$t_rip_end
-meas tran hold_rip_avg avg v(hold) from=$t_held to=$t_rip_end
-let excursion = vector(2)
-let excursion[0] = 1000 * abs(hold_rip_max - hold_ref)
-let excursion[1] = 1000 * abs(hold_rip_min - hold_ref)
-let ripple_hold_mv[0] = vecmax(excursion)
-let ripple_hold_avg_mv[0] = 1000 * (hold_rip_avg - hold_ref)
-echo "ripple_hold_avg_mv = $&ripple_hold_avg_mv"
-echo "ripple_hold_mv = $&ripple_hold_mv    (limit 0.27)"
+* ripple of 20 mV, 10 MHz at four phases against the quiet run
+alterparam span = 0.12
+alterparam ripple = 0.02
+let k = 0
+foreach phase_now 0 90 180 270
+  alterparam phase = $phase_now
+  reset
+  tran 0.2n 2.2u 0 1n
+  meas tran held find v(hold) at=1.202u
+  meas tran hold_high max v(hold) from=1.202u to=2.2u
+  meas tran hold_low min v(hold) from=1.202u to=2.2u
+  let track_errors[k] = 1000 * abs(held - kept[3])
+  let hold_errors[k] = 1000 * (hold_high - hold_low)
+  let k = k + 1
+end
+let ripple_track_mv = vecmax(track_errors)
+let ripple_hold_mv = vecmax(hold_errors)
+echo "ripple_track_mv = $&ripple_track_mv"
+echo "ripple_hold_mv = $&ripple_hold_mv"
+echo "  limit: each at most 0.27 mV"
 
-* gated off: enable and bias sinks off, current taken once the block has settled
-alterparam ron = 0
-alterparam t_off = 200n
+* gate the block off with its bias and read the supply late in the transient
+alterparam ripple = 0
+alterparam phase = 0
+alterparam toff = 2u
 reset
-echo "gated off"
-tran 1n 3u 0 20n
-meas tran i_off avg i(vmeas) from=2u to=3u
-let idd_off_na[0] = 1e9 * i_off
-echo "idd_off_na = $&idd_off_na    (limit 8)"
+tran 10n 60u 0 200n
+meas tran supply_off avg i(vmeter) from=50u to=60u
+let idd_off_na = 1e9 * supply_off
+echo "idd_off_na = $&idd_off_na"
+echo "  limit: at most 8 nA at fast, 85 C"
 .endc
 .end

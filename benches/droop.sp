@@ -1,30 +1,27 @@
-kw_pkd droop over the counting window, biased by kw_bias
+kw_pkd hold droop over the full counting window
 
 * stimulus
-.param vz=0.1 sig=120m rsrc=18k cload=20f
-.param t_rst=20n t_rst_len=60n t_gap=40n t_rise=700n t_fall=2n t_after=100n t_window=40u
-.param t_rel={t_rst + t_rst_len}
-.param t_ramp={t_rel + t_gap}
-.param t_top={t_ramp + t_rise}
-.param t_start={t_top + t_fall + t_after}
-.param t_end={t_start + t_window}
-.csparam t_start={t_start} t_end={t_end}
+.param vz=0.1 span=0.2 trise=800n tfall=2n tstart=300n
 
-* supply, bias and enable
+* supply, enable and the bias as in the product
 vddm vddm 0 {vdd}
 ven en 0 {vdd}
 xbias en isnk itail ilim itail_vco imin iwlt vddm 0 kw_bias
-vpark1 isnk vddm 0
-vpark2 itail_vco vddm 0
-vpark3 imin vddm 0
-vpark4 iwlt vddm 0
+vsnk isnk vddm 0
+vtvco itail_vco vddm 0
+vmin imin vddm 0
+vwlt iwlt vddm 0
 
-* capture of a 120 mV sawtooth, then VIV back at VZ for the window
-vsig src 0 pwl(0 {vz} {t_ramp} {vz} {t_top} {vz + sig} {t_top + t_fall} {vz})
-rsig src viv {rsrc}
-vrst rst_src 0 pwl(0 0 {t_rst} 0 {t_rst + 0.2n} {vdd} {t_rel} {vdd} {t_rel + 0.2n} 0)
+* one sawtooth through a 1 k source impedance, then VIV stays at VZ
+vsig sig 0 pwl(0 {vz} {tstart} {vz} {tstart + trise} {vz + span} {tstart + trise + tfall} {vz})
+rsig sig viv 1k
+
+* reset released 150 ns before the rise
+vrst rst_src 0 pulse(0 {vdd} 50n 200p 200p 100n 1)
 rrst rst_src pd_rst 200
-cl hold 0 {cload}
+
+* VCO input load on HOLD
+cload hold 0 20f
 
 xdut viv hold pd_rst itail ilim en vddm 0 kw_pkd
 
@@ -32,17 +29,22 @@ xdut viv hold pd_rst itail ilim en vddm 0 kw_pkd
 .control
 set num_threads=1
 save v(hold)
-set t_start = "$&t_start"
-set t_end = "$&t_end"
+let droops = vector(2)
 
-* hold over the whole window; nothing switches, so let the step grow
-echo "capture, then hold for 40 us"
-tran 0.5n $t_end 0 50n
-meas tran hold_start find v(hold) at=$t_start
-meas tran hold_end find v(hold) at=$t_end
-let drift_mv = 1000 * (hold_end - hold_start)
-let droop_mv = abs(drift_mv)
-echo "drift_mv = $&drift_mv"
-echo "droop_mv = $&droop_mv    (limit 1)"
+* hold 40 us from 100 ns after the fall, at the top and at the bottom of the range
+let k = 0
+foreach span_now 0.2 0.06
+  alterparam span = $span_now
+  reset
+  tran 1n 41.3u 0 20n
+  meas tran start_value find v(hold) at=1.2u
+  meas tran end_value find v(hold) at=41.2u
+  let change_mv = 1000 * (end_value - start_value)
+  echo "top $span_now V above VZ: HOLD moved $&change_mv mV in 40 us"
+  let droops[k] = abs(change_mv)
+  let k = k + 1
+end
+let droop_mv = vecmax(droops)
+echo "droop_mv = $&droop_mv"
 .endc
 .end

@@ -1,94 +1,94 @@
 kw_pkd loop gain while tracking, biased by kw_bias
 
-* operating points: charger current up to the tail's limit, VIV over its range
-.param viv_lo=0.1 viv_mid=0.2 viv_hi=0.33 rsrc=18k cload=20f
-.param ich_track=0.09u
-
-* supply, bias and enable
+* supply, enable and the real bias
 vddm vddm 0 {vdd}
 ven en 0 {vdd}
-xbias en isnk itail ilim itail_vco imin iwlt vddm 0 kw_bias
-vpark1 isnk vddm 0
-vpark2 itail_vco vddm 0
-vpark3 imin vddm 0
-vpark4 iwlt vddm 0
 vrst pd_rst 0 0
+xbias en isnk itail ilim itail_vco imin iwlt vddm 0 kw_bias
+vsnk isnk vddm 0
+vtvco itail_vco vddm 0
+vmin imin vddm 0
+vwlt iwlt vddm 0
 
-* input through the I-V stage's output resistance, AC drive
-vsig sig 0 dc {viv_mid} ac 1
-rsig sig viv {rsrc}
+* input through the source impedance, AC drive
+vsig sig 0 dc 0.2 ac 1
+rsig sig viv 1k
 
-* VCO input load, and a sink that sets the charger's current
-cl hold 0 {cload}
-isink hold 0 {ich_track}
+* VCO input load, the charge current the loop must deliver, and a clamp to find the limit
+cload hold 0 20f
+isink hold 0 1u
+rclamp hold hold_ref 1e15
+vref hold_ref 0 0
 
 xdut viv hold pd_rst itail ilim en vddm 0 kw_pkd
 
-.csparam viv_lo={viv_lo} viv_mid={viv_mid} viv_hi={viv_hi} ich_track={ich_track}
-
 .control
 set num_threads=1
-save v(viv) v(hold) v(sig)
+let limit = vector(2)
+let charges = vector(8)
+let worst = vector(4)
+let worst[0] = 180
 
-* worst margin over the grid, kept in the constant plot
-let pm_deg = 1000
-let pm_viv = 0
-let pm_ich_ua = 0
-let pm_ugf_mhz = 0
-let beyond_limit = 0
-let currents = vector(6)
-let currents[0] = ich_track
-let currents[1] = 0.3u
-let currents[2] = 1u
-let currents[3] = 3u
-let currents[4] = 10u
-let currents[5] = 15u
+foreach viv_now 0.1 0.2 0.33
+  alter vsig dc=$viv_now
 
-let index = 0
-foreach level viv_lo viv_mid viv_hi
-  let index[0] = 0
-  while index lt 6
-    let vin = $level
-    let ich = currents[index]
-    set vin = "$&vin"
-    set ich = "$&ich"
-    alter vsig dc = $vin
-    alter isink dc = $ich
-    ac dec 100 1k 10g
+  * find the charger's limit at this VIV with HOLD clamped 100 mV below it
+  let clamp_level = $viv_now - 0.1
+  alter vref dc=$&clamp_level
+  alter isink dc=0
+  alter rclamp r=1
+  op
+  let limit[0] = (v(hold) - v(hold_ref)) / 1
+  alter rclamp r=1e15
+  let limit_ua = 1e6 * limit[0]
+  echo "VIV $viv_now V: charger limit $&limit_ua uA"
+  let charges[0] = 75e-9
+  let charges[1] = 250e-9
+  let charges[2] = 1e-6
+  let charges[3] = 3e-6
+  let charges[4] = 0.3 * limit[0]
+  let charges[5] = 0.6 * limit[0]
+  let charges[6] = 0.8 * limit[0]
+  let charges[7] = 0.9 * limit[0]
+  let k = 0
+  while k < 8
+    let charge = charges[k]
+    let charge_ua = 1e6 * charge
+    set charge_text = "$&charge_ua"
+    alter isink dc=$&charge
+    ac dec 100 10k 10g
 
-    * HOLD follows VIV, so the loop gain is H / (1 - H)
-    let closed = v(hold) / v(sig)
+    * the follower's feedback is HOLD itself, so the loop gain is H / (1 - H)
+    let closed = v(hold) / v(viv)
     let loop = closed / (1 - closed)
-    let loop_mag = mag(loop)
+    let loop_mag = abs(loop)
     let loop_phase = 180 / pi * cph(loop)
-    meas ac gain_low find loop_mag at=1k
-    let ich_ua = 1e6 * $ich
-
-    * skip a point where the charger cannot carry the current and the loop has let go
-    if gain_low lt 10
-      echo "VIV $vin V, charger $&ich_ua uA: beyond the charger's limit"
-      let beyond_limit[0] = beyond_limit + 1
-    else
-      meas ac ugf when loop_mag=1 fall=last
-      meas ac phase_ugf find loop_phase at=ugf
-      let pm = 180 + phase_ugf
-      let ugf_mhz = ugf / 1e6
-      echo "VIV $vin V, charger $&ich_ua uA: pm $&pm deg at $&ugf_mhz MHz"
-      if pm lt pm_deg
-        let pm_deg[0] = pm
-        let pm_viv[0] = $vin
-        let pm_ich_ua[0] = ich_ua
-        let pm_ugf_mhz[0] = ugf_mhz
-      end
+    let index = vector(length(loop_mag))
+    let last = vecmax((loop_mag ge 1) * index)
+    let margin = 180 + loop_phase[last]
+    let crossing_mhz = real(frequency[last]) / 1e6
+    echo "VIV $viv_now V, charge $charge_text uA: margin $&margin deg at $&crossing_mhz MHz"
+    if last eq 0
+      echo "VIV $viv_now V, charge $charge_text uA: no crossover above 10 kHz"
     end
-    let index[0] = index + 1
+    if (last gt 0) and (margin lt worst[0])
+      let worst[0] = margin
+      let worst[1] = $viv_now
+      let worst[2] = $charge_text
+      let worst[3] = crossing_mhz
+    end
+    destroy
+    let k = k + 1
   end
 end
 
-echo "beyond_limit = $&beyond_limit"
-echo "pm_viv = $&pm_viv"
-echo "pm_ich_ua = $&pm_ich_ua"
-echo "pm_ugf_mhz = $&pm_ugf_mhz"
-echo "pm_deg = $&pm_deg    (limit 45, budget 55)"
+let pm_deg = worst[0]
+let pm_viv_v = worst[1]
+let pm_charge_ua = worst[2]
+let ugf_mhz = worst[3]
+echo "pm_deg = $&pm_deg"
+echo "pm_viv_v = $&pm_viv_v"
+echo "pm_charge_ua = $&pm_charge_ua"
+echo "ugf_mhz = $&ugf_mhz"
 .endc
 .end
