@@ -11,32 +11,45 @@ of the same die, row and held pattern, taken at the same temperature and supply.
 Operation
 ---------
 
-A measurement is started with ``start`` and runs without further control:
+A measurement is started with ``start`` and runs without further control. The cycle counts are
+kw_ctrl's defaults at a 50 MHz clk.
 
-1. ``en`` rises and the bias settles (8 clk cycles).
+1. ``en`` rises and the bias settles (50 cycles).
 2. ``test`` rises. The steering switch MS turns on before the header MH turns off, so the array
-   rail is fed from VDDA through RS (4 cycles).
+   rail is fed from VDDA through RS (10 cycles).
 3. ``pd_rst`` resets HOLD to VSS (3 cycles) and is released 2 cycles before the write.
-4. ``twr`` asks the memory controller for the test write of the complement. In test mode the
-   word line rises in 20 to 27 ns from a bias current, so each stressed pull-up fights its
-   access device quasi-statically (4 cycles).
-5. ``test`` falls 2 cycles after the write. The array must not be accessed while ``test`` is
-   high, and HOLD keeps the peak.
-6. The window opens for ``win_cycles`` clk cycles (at least 16). The counter runs in the VCO
-   domain behind a two-flop synchroniser.
+4. ``twr`` asks the memory controller for the test write of the complement (75 cycles). In test
+   mode the word line rises at about 1 V/us from a bias current, so each stressed pull-up fights
+   its access device quasi-statically, and the row current tops 0.5 to 1.1 us after the write
+   starts, when the cells flip. The VCO's ring is held still (``run`` low) during the capture.
+5. After 5 cycles ``test`` falls, and one cycle later ``run`` releases the ring. The array must
+   not be accessed while ``test`` is high, and HOLD keeps the peak.
+6. Two cycles later the window opens for ``win_cycles`` clk cycles (at least 16). The counter
+   runs in the VCO domain behind a two-flop synchroniser.
 7. The sequencer waits for the close to return from the VCO domain, registers ``count`` and
-   ``delta = count - fresh`` and drops ``en``. A VCO that stops ends the measurement after
-   ``win_cycles + 64`` cycles with ``error`` set.
+   ``delta = count - fresh``, and drops ``run`` and ``en``. A VCO that stops ends the measurement
+   ``win_cycles + 64`` cycles after the window opened, with ``error`` set and ``count`` and
+   ``delta`` cleared.
 
-The memory controller then writes the held pattern back. The fresh count must be stored by row
-and by held pattern, because each pattern stresses a different set of 16 pull-ups.
+The memory controller then reads the row back (it must hold the complement), writes the held
+pattern back and reads it. The fresh count must be stored by row and by held pattern, because
+each pattern stresses a different set of 16 pull-ups. A fresh count is valid only for the row,
+held pattern, temperature, supply and window it was taken with.
 
-Reading
--------
+Calibration and reading
+-----------------------
 
-The shift in millivolts is ``-(delta / fresh) x 100 / S27``, where S27 is the relative
-sensitivity in %/mV of the typical chain at 27 C for a 50 mV shift, written by
-``make calibrate`` to ``cal/s27.inc``.
+Each die is calibrated once at 27 C with both supplies at 1.20 V. You take the fresh count
+``N0`` and the count ``NV`` with the array supply VDDA lowered by 30 mV, and form the die's
+sensitivity to its array supply, ``S_V = (N0 - NV) / N0 / 30 mV``. The die's sensitivity to a
+pull-up shift is ``S_die = k x S_V``, where ``k`` is the ratio of the two sensitivities on the
+typical chain. A reading at any temperature and supply is
+
+``shift = -(delta / fresh) / (S_die x r(VDDA))``
+
+with ``r(VDDA)`` the sensitivity at the reading's array supply relative to 1.20 V, linear
+between the committed points at 1.08 and 1.32 V. ``k`` and ``r`` are written by
+``make calibrate`` to ``cal/kcal.inc`` from the cal bench at tt.
 
 Logic ports
 -----------
@@ -65,9 +78,9 @@ Logic ports
    * - vco
      - in
      - VCO_OUT of the monitor
-   * - en, test, pd_rst, twr
+   * - en, test, pd_rst, twr, run
      - out
-     - Monitor enable, test mode, peak-detector reset, test-write strobe
+     - Monitor enable, test mode, peak-detector reset, test-write strobe, ring release
    * - busy, done, error
      - out
      - Status
@@ -89,7 +102,8 @@ write-current pulse on the array supply. The blocks here differ as follows.
      - Change
      - Reason
    * - kw_wldrv
-     - In test mode the word line rises in 20 to 27 ns from a bias current.
+     - In test mode the word line rises at about 1 V/us from a bias current (IWLT/16 into a
+       20 x 20 um cap_cmim).
      - The fight becomes quasi-static, so the sensed peak is the pull-up's current at the trip
        point, and the chain needs tens of MHz instead of resolving a 100 ps pulse that the rail
        decoupling would filter.
@@ -104,13 +118,17 @@ write-current pulse on the array supply. The blocks here differ as follows.
      - A ground-referenced, proportional output fits the 1.08 V monitor supply at -20 C and
        makes the relative frequency change equal to the relative current change.
    * - kw_pkd
-     - An OTA-driven pMOS charger with a bias-fed current limit, cap_cmim hold capacitor and an
-       nMOS reset whose charger is held off during reset.
-     - Holds the peak through the counting window without a full-scale overshoot at release.
+     - A pMOS-input OTA with a current-mode output drives a pMOS charger stack that carries a
+       standing current; the cap_cmim hold capacitor is reset through a T-switch whose middle
+       node follows a buffered HOLD; a stacked pMOS switch gates the block's supply.
+     - The standing current keeps the loop fast at the small charge current of a slow ramp's
+       top, and the T-switch keeps the reset switch's leakage off HOLD over a 40 us window.
    * - kw_vco
      - A degenerated pMOS V-to-I comparing HOLD with VZ drives a five-stage current-starved
-       ring.
-     - A frequency output is counted digitally, and the difference input cancels VZ.
+       ring whose first stage is a NAND with ``run``; a pMOS supply switch gates the block.
+     - A frequency output is counted digitally, and the difference input cancels VZ. The ring
+       is held during the capture, so it does not ride on VDDM or HOLD while the peak is
+       taken.
    * - kw_bias
      - A constant-gm beta multiplier with start-up and enable.
      - One reference for every block; all currents stop when the monitor is gated.
