@@ -11,7 +11,6 @@ set num_threads=1
 save v(vco_out) v(vddm) v(vrs) v(xtop.xmon.viv) v(xtop.xmon.hold) v(xtop.xmon.vz) v(xtop.xrow.xc2.q) v(temp_now)
 
 .include $ROOT/benches/kw_drawn.ctl
-let vdd_run = vdd_cs
 let vdda_run = vdda_cs
 echo "vdda_run_v = $&vdda_run"
 let t_first_stop = t_win_cs + 200e-9
@@ -24,8 +23,14 @@ set tag = r0
 .include $ROOT/benches/kw_measure.ctl
 let temp_run = v(temp_now)[0]
 echo "temp_run_c = $&temp_run"
-let at27 = abs(temp_run - 27) lt 0.5
-let nominal = at27 and abs(vdda_run - vcal_cs) lt 1e-3
+set at27 = 0
+set nominal = 0
+if abs(temp_run - 27) lt 0.5
+  set at27 = 1
+  if abs(vdda_run - vcal_cs) lt 1e-3
+    set nominal = 1
+  end
+end
 destroy all
 
 set shift = 50
@@ -35,7 +40,7 @@ set tag = r50
 destroy all
 
 * 5 mV only at 27 C
-if at27
+if $at27 eq 1
   set shift = 5
   set tag = r5
   .include $ROOT/benches/kw_age.ctl
@@ -45,7 +50,7 @@ end
 
 * the die's calibration at 27 C and 1.20 V; at those conditions the fresh run serves as its base
 set shift = 0
-if nominal
+if $nominal eq 1
   echo "cal_base_is_fresh = 1"
 else
   echo "cal_base_is_fresh = 0"
