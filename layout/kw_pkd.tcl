@@ -52,10 +52,11 @@ proc drop {x y yt {start 0.0}} {
 
 # Source and drain: via2 on the device's strip, metal4 down to the track, so the
 # wire clears the gate's lower contact. Narrow devices get more metal1 below the
-# strip for the minimum area.
+# strip for the minimum area. That metal1 stops at the pin, because on the 0.15 um
+# devices with long gates the gate's contact bar lies 0.12 um above the strip's end.
 proc drop4 {x y yt {extend 0}} {
     if {$extend} {
-        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] $y
         rect metal2 [expr {$x - 0.1}] [expr {$y - 0.6}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -78,11 +79,11 @@ proc tap {channel net x} {
 }
 
 # Supply tracks are 1 um wide and keep 0.5 um to their neighbours, clear of the
-# 0.24 um spacing that wide Metal3 needs. HOLD's tracks have only VSS and HBUF beside
+# 0.24 um spacing that wide Metal3 needs. HOLD's tracks have only VSS and BUF beside
 # them, because a few fF to D or VIV move the held value by about 1 mV.
-set lower_nets {VSS HOLD HBUF VDDM VDDI EN_N ITAIL TAIL ILIM VC TB NA NB GR P D DS Z H TR BA PD_RST_N RM}
-set upper_nets {EN EN_N ITAIL ILIM VIV TAIL NB GR VC P TR D H Z BA PD_RST PD_RST_N HBUF HOLD}
-set wide_nets {VSS VDDM VDDI}
+set lower_nets {VSS HOLD BUF VDDM VDDX VDDG EN_N ENS ITAIL TAIL ILIM BT BNA RM PD_RST_N VM VC NA NB X1 X2 Q PD1 P D}
+set upper_nets {EN EN_N ITAIL ILIM VIV TAIL NA NB VC Q P VM PD_RST PD_RST_N BNA BUF HOLD}
+set wide_nets {VSS VDDM VDDX VDDG}
 proc track_width {net} {
     global wide_nets
     if {[lsearch $wide_nets $net] >= 0} {return 1.0}
@@ -107,73 +108,76 @@ proc track_y {channel net} {
 # are drawn as single-finger units in parallel.
 set groups {
     VDDM {
-        MEP 0.5 0.13 {EN_N EN VDDM}
-        MHDR1 4 0.5 {VDDI EN_N VDDM}
-        MHDR2 4 0.5 {VDDI EN_N VDDM}
-        MHDR3 4 0.5 {VDDI EN_N VDDM}
-        MHDR4 4 0.5 {VDDI EN_N VDDM}
+        MENP 0.3 0.5 {EN_N EN VDDM}
+        MSW1A 6 0.5 {VDDX EN_N VDDM}
+        MSW2A 6 0.5 {VDDG EN_N VDDX}
+        MSW1B 6 0.5 {VDDX EN_N VDDM}
+        MSW2B 6 0.5 {VDDG EN_N VDDX}
+        MSW1C 6 0.5 {VDDX EN_N VDDM}
+        MSW2C 6 0.5 {VDDG EN_N VDDX}
+        MSW1D 6 0.5 {VDDX EN_N VDDM}
+        MSW2D 6 0.5 {VDDG EN_N VDDX}
+        MSW1E 6 0.5 {VDDX EN_N VDDM}
+        MSW2E 6 0.5 {VDDG EN_N VDDX}
+        MSW1F 6 0.5 {VDDX EN_N VDDM}
+        MSW2F 6 0.5 {VDDG EN_N VDDX}
+        MSW1G 6 0.5 {VDDX EN_N VDDM}
+        MSW2G 6 0.5 {VDDG EN_N VDDX}
+        MSW1H 6 0.5 {VDDX EN_N VDDM}
+        MSW2H 6 0.5 {VDDG EN_N VDDX}
     }
-    VDDI {
-        MPT1A 4 1 {TAIL ITAIL VDDI}
-        MPT0A 4 1 {ITAIL ITAIL VDDI}
-        MPT1B 4 1 {TAIL ITAIL VDDI}
-        MPL0A 4 1 {ILIM ILIM VDDI}
-        MPL0B 4 1 {ILIM ILIM VDDI}
-        MPT1C 4 1 {TAIL ITAIL VDDI}
-        MPT0B 4 1 {ITAIL ITAIL VDDI}
-        MPT1D 4 1 {TAIL ITAIL VDDI}
-        MPR 0.8 1 {VC ILIM VDDI}
-        MPB 1.6 1 {TB ILIM VDDI}
+    VDDG {
+        MPT1 4 1 {TAIL ITAIL VDDG}
+        MPT0 4 1 {ITAIL ITAIL VDDG}
+        MPL0 4 1 {ILIM ILIM VDDG}
+        MPV 0.5 1 {VC ILIM VDDG}
+        MPB 0.3 2 {BT ILIM VDDG}
     }
     TAIL {
-        DUM1 5 0.3 {TAIL TAIL TAIL}
-        MIVA 5 0.3 {NA VIV TAIL}
-        MIHA 5 0.3 {NB HOLD TAIL}
-        MIHB 5 0.3 {NB HOLD TAIL}
-        MIVB 5 0.3 {NA VIV TAIL}
-        MIVC 5 0.3 {NA VIV TAIL}
-        MIHC 5 0.3 {NB HOLD TAIL}
-        MIHD 5 0.3 {NB HOLD TAIL}
-        MIVD 5 0.3 {NA VIV TAIL}
-        DUM2 5 0.3 {TAIL TAIL TAIL}
+        DUM1 2 0.13 {TAIL TAIL TAIL}
+        MIVA 2 0.13 {NA VIV TAIL}
+        MIHA 2 0.13 {NB HOLD TAIL}
+        MIHB 2 0.13 {NB HOLD TAIL}
+        MIVB 2 0.13 {NA VIV TAIL}
+        DUM2 2 0.13 {TAIL TAIL TAIL}
     }
-    TB {
-        MB1 4 0.5 {BA HOLD TB}
-        MB2 4 0.5 {HBUF HBUF TB}
+    BT {
+        MB1 2 0.5 {BNA HOLD BT}
+        MB2 2 0.5 {BUF BUF BT}
     }
-    VDDI {
-        MIRP 0.5 0.13 {PD_RST_N PD_RST VDDI}
-        MPOFF 1 0.13 {P PD_RST_N VDDI}
-        MPD 1 0.5 {P P VDDI}
-        MCH 1 0.5 {D P VDDI}
-        MPS 1 0.5 {Z P VDDI}
-        MPH 0.3 0.13 {H Z VDDI}
-        MPT 0.3 0.13 {TR H VDDI}
+    VDDG {
+        MIRP 0.3 0.13 {PD_RST_N PD_RST VDDG}
+        MPOFF 0.3 0.13 {P PD_RST_N VDDG}
+        MPQ 2 0.3 {Q Q VDDG}
+        MPQ2A 1.99 0.3 {P Q VDDG}
+        MPQ2B 1.99 0.3 {P Q VDDG}
+        MPD1 0.3 0.3 {PD1 P VDDG}
+        MPD2 0.3 0.4 {P P PD1}
+        MCH 0.45 0.3 {D P VDDG}
+        MCH2 0.27 0.24 {HOLD P D}
     }
     RISERS {}
     VSS {
-        MNBA 4 1 {NB NB VSS}
-        MNAA 4 1 {NA NB VSS}
-        MNAB 4 1 {NA NB VSS}
-        MNBB 4 1 {NB NB VSS}
-        MN0 0.8 1 {NA GR VSS}
-        MNR1 0.8 1 {GR GR VSS}
-        MNR2 2 0.13 {VC VC GR}
-        MNC 2 0.13 {P VC NA}
-        MNZ 0.4 1 {Z GR VSS}
-        MNH 0.3 0.13 {H Z VSS}
-        MNT 0.3 0.13 {TR H VSS}
-        MB3 1 2 {BA BA VSS}
-        MB4 1 2 {HBUF BA VSS}
-        MEN 0.15 0.13 {EN_N EN VSS}
-        MIRN 0.5 0.13 {PD_RST_N PD_RST VSS}
-        MSK 0.8 1 {DS GR VSS}
-        MSW 0.3 0.13 {D TR DS}
-        MS2 0.3 0.13 {D H HBUF}
-        MS3 0.3 0.13 {RM PD_RST_N HBUF}
-        MR2 0.5 0.13 {RM PD_RST VSS}
-        MR1 0.5 0.13 {HOLD PD_RST RM}
-        MS1 0.15 0.13 {D D HOLD}
+        MNA 1 1 {NA NA VSS}
+        MNA2 1 1 {X1 NA VSS}
+        MNB2A 1 1 {X2 NB VSS}
+        MNB 1 1 {NB NB VSS}
+        MNB2B 1 1 {X2 NB VSS}
+        MNC1 1 0.5 {Q VC X1}
+        MNC2A 1 0.5 {P VC X2}
+        MNC2B 1 0.5 {P VC X2}
+        MNV1 0.5 1 {VC VC VM}
+        MNV2 0.5 1 {VM VM VSS}
+        MSP 0.3 1.3 {PD1 VM VSS}
+        MDB 0.46 1.3 {D VM VSS}
+        MENN 0.15 0.13 {EN_N EN ENS}
+        MENN2 0.15 0.13 {ENS EN VSS}
+        MIRN 0.15 0.13 {PD_RST_N PD_RST VSS}
+        MBNA 1 1 {BNA BNA VSS}
+        MBNB 1 1 {BUF BNA VSS}
+        MRK 0.3 1 {RM PD_RST_N BUF}
+        MR2 0.3 0.5 {RM PD_RST VSS}
+        MR1 0.3 0.5 {HOLD PD_RST RM}
     }
 }
 
@@ -263,22 +267,26 @@ foreach net $upper_nets {
     set x [expr {$x + 0.8}]
 }
 
-# C_H beside the rectifier end of the row: MIM top plate to HOLD, bottom plate to VSS
-place CH cap_cmim $cap_x 4.0 w 26 l 26
-lassign [dict get $pins CH C1] tx ty
-set island_x [expr {$tx + 13.6 + 2.0}]
-rect metal6 [expr {$tx - 1.0}] [expr {$ty - 1.0}] [expr {$island_x + 1.0}] [expr {$ty + 1.0}]
-rect metal5 [expr {$island_x - 0.8}] [expr {$ty - 0.8}] [expr {$island_x + 0.8}] [expr {$ty + 0.8}]
-rect via5 [expr {$island_x - 0.4}] [expr {$ty - 0.4}] [expr {$island_x + 0.4}] [expr {$ty + 0.4}]
-foreach {px py net} [list $island_x $ty HOLD [expr {$tx - 13.1}] $ty VSS] {
-    rect metal5 [expr {$px - 0.3}] [expr {$py - 0.3}] [expr {$px + 0.3}] [expr {$py + 0.3}]
-    rect via4 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
-    rect metal4 [expr {$px - 0.3}] [expr {$py - 1.5}] [expr {$px + 0.3}] [expr {$py + 0.3}]
-    rect via3 [expr {$px - 0.15}] [expr {$py - 1.35}] [expr {$px + 0.15}] [expr {$py - 1.05}]
-    rect metal3 [expr {$px - 0.3}] [expr {$py - 2.7}] [expr {$px + 0.3}] [expr {$py - 0.9}]
-    rect via2 [expr {$px - 0.1}] [expr {$py - 2.5}] [expr {$px + 0.1}] [expr {$py - 2.3}]
-    drop $px [expr {$py - 2.4}] [track_y lower $net] 0.2
-    tap lower $net $px
+# C_H and the buffer's C_B beside the rectifier end of the row: MIM top plate to
+# HOLD or BUF through a Metal5 island, bottom plate to VSS
+foreach {name size net x} [list CH 26 HOLD $cap_x CB 5 BUF [expr {$cap_x + 34.0}]] {
+    place $name cap_cmim $x 4.0 w $size l $size
+    lassign [dict get $pins $name C1] tx ty
+    set half [expr {$size / 2.0}]
+    set island_x [expr {$tx + $half + 0.6 + 2.0}]
+    rect metal6 [expr {$tx - 1.0}] [expr {$ty - 1.0}] [expr {$island_x + 1.0}] [expr {$ty + 1.0}]
+    rect metal5 [expr {$island_x - 0.8}] [expr {$ty - 0.8}] [expr {$island_x + 0.8}] [expr {$ty + 0.8}]
+    rect via5 [expr {$island_x - 0.4}] [expr {$ty - 0.4}] [expr {$island_x + 0.4}] [expr {$ty + 0.4}]
+    foreach {px py pnet} [list $island_x $ty $net [expr {$tx - $half - 0.1}] $ty VSS] {
+        rect metal5 [expr {$px - 0.3}] [expr {$py - 0.3}] [expr {$px + 0.3}] [expr {$py + 0.3}]
+        rect via4 [expr {$px - 0.15}] [expr {$py - 0.15}] [expr {$px + 0.15}] [expr {$py + 0.15}]
+        rect metal4 [expr {$px - 0.3}] [expr {$py - 1.5}] [expr {$px + 0.3}] [expr {$py + 0.3}]
+        rect via3 [expr {$px - 0.15}] [expr {$py - 1.35}] [expr {$px + 0.15}] [expr {$py - 1.05}]
+        rect metal3 [expr {$px - 0.3}] [expr {$py - 2.7}] [expr {$px + 0.3}] [expr {$py - 0.9}]
+        rect via2 [expr {$px - 0.1}] [expr {$py - 2.5}] [expr {$px + 0.1}] [expr {$py - 2.3}]
+        drop $px [expr {$py - 2.4}] [track_y lower $pnet] 0.2
+        tap lower $pnet $px
+    }
 }
 
 # Draw the tracks

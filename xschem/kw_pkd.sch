@@ -109,8 +109,8 @@ C {lab_pin.sym} 1060 230 0 0 {name=l31 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 1060 260 0 0 {name=l32 sig_type=std_logic lab=VDDG}
 T {takes the 10 uA ILIM reference} 980 315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 260 0 0 {name=MPB
-l=1u
-w=0.15u
+l=2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -286,8 +286,8 @@ C {lab_pin.sym} 1060 1010 0 0 {name=l91 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 1060 1040 0 0 {name=l92 sig_type=std_logic lab=VDDG}
 T {top of the P stack, carries the standing current} 980 1095 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1040 0 0 {name=MPD2
-l=0.2u
-w=0.15u
+l=0.4u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -310,8 +310,8 @@ C {lab_pin.sym} 1900 1010 0 0 {name=l99 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 1900 1040 0 0 {name=l100 sig_type=std_logic lab=VDDG}
 T {charger top, 1.5x MPD1} 1820 1095 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=MCH2
-l=0.2u
-w=0.225u
+l=0.24u
+w=0.27u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -391,8 +391,8 @@ C {lab_pin.sym} 640 1590 0 0 {name=l125 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 1560 0 0 {name=l126 sig_type=std_logic lab=VSS}
 T {reset to VSS} 560 1615 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1560 0 0 {name=MRK
-l=0.5u
-w=0.15u
+l=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
