@@ -52,11 +52,10 @@ proc drop {x y yt {start 0.0}} {
 
 # Source and drain: via2 on the device's strip, metal4 down to the track, so the
 # wire clears the gate's lower contact. Narrow devices get more metal1 below the
-# strip for the minimum area. That metal1 stops at the pin, because on the 0.15 um
-# devices with long gates the gate's contact bar lies 0.12 um above the strip's end.
+# strip for the minimum area.
 proc drop4 {x y yt {extend 0}} {
     if {$extend} {
-        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] $y
+        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] [expr {$y + 0.1}]
         rect metal2 [expr {$x - 0.1}] [expr {$y - 0.6}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
