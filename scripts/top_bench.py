@@ -98,11 +98,19 @@ aout [{' '.join('l_' + n for n in digital_out)}] [{' '.join('b_' + n for n in di
 
 .control
 set num_threads=1
-save v(vco_out) v(xtop.xmon.hold) v(xtop.xmon.vz) v(test) v(en)
+save v(vco_out) v(xtop.xmon.hold) v(xtop.xmon.vz) v(test) v(en) v(run)
 {aging_lines(shift_mv / 1000.0)}
 tran 1n {STOP_US}u 0 10n
 meas tran hold_max max v(xtop.xmon.hold)
 echo "hold_max = $&hold_max"
+let vh = 0.5 * vecmax(v(en))
+meas tran hold_run find v(xtop.xmon.hold) when v(run)=vh rise=1
+meas tran hold_stop find v(xtop.xmon.hold) when v(run)=vh fall=1
+meas tran vz_run find v(xtop.xmon.vz) when v(run)=vh rise=1
+let sig_mv = 1000 * (hold_run - vz_run)
+let drift_mv = 1000 * (hold_stop - hold_run)
+echo "sig_run_mv = $&sig_mv"
+echo "hold_drift_mv = $&drift_mv"
 echo "done_run = 1"
 .endc
 .end
