@@ -5,7 +5,7 @@
 
 * simulated window, and the product's window and close in clk cycles
 .param t_window_sim=300n
-.param window_cycles=2000 quiet_cycles=1 close_cycles=4
+.param window_cycles=2000 quiet_cycles=1 close_cycles=4 product_bias_cycles=50
 
 * phase bounds and cycle counts for the control script
 .csparam t_start_cs={t_start}
@@ -13,7 +13,7 @@
 .csparam t_run_cs={t_run}
 .csparam t_win_cs={t_win}
 .csparam t_end_cs={t_win + t_window_sim}
-.csparam n_bias={bias_cycles}
+.csparam n_bias={product_bias_cycles}
 .csparam n_capture={rail_cycles + reset_cycles + gap_cycles + write_cycles + settle_cycles + quiet_cycles}
 .csparam n_run={run_cycles}
 .csparam n_window={window_cycles + close_cycles}
