@@ -80,8 +80,9 @@ vddd vddd 0 {{vdd}}
 xtop en test pd_rst run wli pre_n we sae {d_bus}
 + {q_bus} vco_out vdda vddm 0 kw_top
 
-* logic in Icarus
-.model to_logic adc_bridge(in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=10p fall_delay=10p)
+* logic in Icarus; one threshold, because a band between two gives an unknown state, and
+* Icarus counts both 0-to-X and X-to-1 as rising edges of the VCO clock
+.model to_logic adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=10p fall_delay=10p)
 .model to_pins dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)
 .model logic d_cosim simulation="ivlng" sim_args=["kw_top_logic" "+fresh={fresh}" "+window={WINDOW_CYCLES}"]
 ain [c_vco {buses('c_q')}] [l_vco {buses('l_q')}] to_logic
