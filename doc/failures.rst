@@ -185,3 +185,21 @@ After PD_RST is released HOLD charges from VSS at the full 20 uA tail and oversh
 1.6 mV at tt and 4.4 mV at fast (blk_pkd), against 0.5 mV. The charger gate and the rectifier
 node swing widely, which delays the stop. The overshoot is not fixed. VIV rises past it early in the
 slow ramp, so it does not set the held peak of a channel run.
+
+Counter fed through a bridge with a band
+----------------------------------------
+
+The whole-circuit bench counted 75 edges in a 16-cycle window at tt (234 MHz) while chan measured
+139 MHz for the same held signal (top and chan, tt). Its analog-to-digital bridge had a band
+between 0.45 and 0.55 VDD that gave an unknown state, and Icarus takes both 0-to-X and X-to-1 as
+rising edges of the counter's clock, so most VCO periods counted twice. The bridge now has one
+threshold at half the supply. The first cut's gap between chan and top (R10) had this cause too.
+
+Row started from the previous run's end
+---------------------------------------
+
+At slow the channel's operating point failed, ngspice fell back to a transient operating point,
+and that ignored the cells' .ic lines: the second shift started with the row already holding ~P
+from the first shift's write, so the test write did nothing and f fell from 67.1 to 26.1 MHz
+(chan, slow). A 1 Tohm shunt on every node lets the operating point converge, so the .ic lines
+hold, and every run now checks that the test write flipped the row.
