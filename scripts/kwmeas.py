@@ -178,3 +178,22 @@ def supply_ratio(vdda, constants, nominal=1.2):
 def die_sensitivity_pct_per_mv(base, stepped, step_mv, k_cal):
     """The die's pull-up sensitivity: k times its relative sensitivity to an array-supply step."""
     return k_cal * sensitivity_pct_per_mv(base, stepped, step_mv)
+
+
+def spread_pct(values):
+    """Spread of positive values, largest over smallest less one, in percent."""
+    values = [float(v) for v in values]
+    if not values:
+        raise MeasureError("no values to spread")
+    for value in values:
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"value {value} is not a positive number")
+    return 100.0 * (max(values) / min(values) - 1.0)
+
+
+def passed_fraction(f_fresh, f_aged, row_fresh, row_aged):
+    """Relative change of f over the relative change of the row's sensed voltage."""
+    row_change = relative_change_pct(row_fresh, row_aged)
+    if row_change == 0:
+        raise MeasureError("the row's sensed voltage did not change")
+    return relative_change_pct(f_fresh, f_aged) / row_change

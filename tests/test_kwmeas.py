@@ -110,3 +110,22 @@ def test_stressed_sides_of_the_pattern():
     sides = dict(kwmeas.stressed_sides(0x5A5A))
     assert sides[0] == "xpur" and sides[1] == "xpul" and sides[14] == "xpul" and sides[15] == "xpur"
     assert sum(1 for s in sides.values() if s == "xpul") == 8
+
+
+def test_spread_of_known_values_in_either_order():
+    assert kwmeas.spread_pct([0.98, 0.99, 0.97]) == pytest.approx(100 * (0.99 / 0.97 - 1))
+    assert kwmeas.spread_pct([0.97, 0.99, 0.98]) == pytest.approx(100 * (0.99 / 0.97 - 1))
+
+
+def test_spread_refuses_empty_or_negative():
+    with pytest.raises(kwmeas.MeasureError):
+        kwmeas.spread_pct([])
+    with pytest.raises(kwmeas.MeasureError):
+        kwmeas.spread_pct([0.9, -0.1])
+
+
+def test_passed_fraction_of_a_proportional_chain():
+    assert kwmeas.passed_fraction(100.0, 90.0, 50.0, 45.0) == pytest.approx(1.0)
+    assert kwmeas.passed_fraction(100.0, 95.0, 50.0, 45.0) == pytest.approx(0.5)
+    with pytest.raises(kwmeas.MeasureError):
+        kwmeas.passed_fraction(100.0, 95.0, 50.0, 50.0)
