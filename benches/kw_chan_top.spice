@@ -19,4 +19,4 @@ btemp temp_now 0 v=temper
 .options rshunt=1e12
 
 * defined start: the gated blocks' inner supplies begin discharged, as after a long idle
-.ic v(xtop.xmon.xvco.vddv)=0 v(xtop.xmon.xbias.vddb)=0 v(xtop.xmon.xpkd.vddi)=0
+.ic v(xtop.xmon.xvco.vddv)=0 v(xtop.xmon.xbias.vddb)=0
