@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := rtl/kw_ctrl.sv
 
-.PHONY: all netlists layout rules top calibrate blocks unit logic signoff test clean
+.PHONY: all netlists layout rules top calibrate blocks crossings unit logic signoff test clean
 
 all: netlists layout top
 
@@ -51,6 +51,34 @@ blocks: netlists
 	@for bench in $(BLOCK_BENCHES); do \
 	  signoff sim benches/blocks.toml $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# Crossing runs of the block benches, one at a time (benches/crossings.toml)
+# Both supplies together: every bench. VDDA apart from VDDM: the VDDA benches at all four, the
+# VDDM benches only where VDDM is not already a corner, the row only where VDDA is raised.
+CROSS_CONFIG := benches/crossings.toml
+CROSS_DIR := build/crossings
+CROSS_BOTH := slow_cold fast_hot_low fast_cold tt_rc_wcs tt_rc_bcs
+CROSS_VDDA := ss_vdda_high sf_vdda_high ss_vdda_low sf_vdda_low
+CROSS_VDDM := ss_vdda_low sf_vdda_low
+CROSS_ROW ?= $(CROSS_BOTH) ss_vdda_high sf_vdda_high
+VDDA_BENCHES := blk_ivs blk_hdr
+VDDM_BENCHES := blk_bias blk_pkd droop blk_vco
+CROSS_RUNS := $(foreach corner,$(CROSS_BOTH),$(foreach bench,$(VDDA_BENCHES) $(VDDM_BENCHES),$(bench):$(corner))) \
+  $(foreach corner,$(CROSS_VDDA),$(foreach bench,$(VDDA_BENCHES),$(bench):$(corner))) \
+  $(foreach corner,$(CROSS_VDDM),$(foreach bench,$(VDDM_BENCHES),$(bench):$(corner))) \
+  $(foreach corner,$(CROSS_ROW),blk_row:$(corner))
+
+crossings: netlists
+	@mkdir -p $(CROSS_DIR)
+	@for run in $(CROSS_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  echo "crossing $$bench at $$corner"; \
+	  mkdir -p $(CROSS_DIR)/$$bench; \
+	  signoff sim $(CROSS_CONFIG) $$bench --corner $$corner -j 1 --out $(CROSS_DIR)/$$bench/$$corner \
+	    > $(CROSS_DIR)/$$bench/$$corner.txt 2>&1; \
+	  echo $$? > $(CROSS_DIR)/$$bench/$$corner.rc; \
+	done
+	$(PYTHON) scripts/crossings.py --root $(CROSS_DIR) $(CROSS_RUNS)
 
 calibrate: netlists
 	$(PYTHON) scripts/calibrate.py
