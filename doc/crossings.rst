@@ -130,6 +130,12 @@ fast_cold). None of this is new at the crossings: the sign-off corners, run with
 benches/blocks.toml blk_pkd --corner C``, give a tracking error of 1.08 to 2.29 %, an overshoot
 of up to 4.44 mV, and a droop of 1.35 mV at fast.
 
+These kw_pkd figures belong to the peak detector that was in the tree when the crossings ran.
+It was replaced afterwards by the current kw_pkd (a current-mode OTA output and a charger stack
+with a standing current), whose blk_pkd runs at the five sign-off corners give a tracking error
+of 0.87 to 1.52 %, a held-fraction spread of 0.03 to 0.23 %, an overshoot of at most 0.28 mV and
+a droop of 0.41 mV at fast (schematic). The crossings were not rerun on it.
+
 **kw_vco leaves the 50 to 300 MHz range at zero signal.** With HOLD at VZ the VCO runs at its
 floor current, 4.2 to 8.3 MHz (4.4 to 6.3 % of the frequency at 100 mV), at every crossing. A
 floor of at most 10 % of the control current (kalagewatch: architecture and budgets, Budgets)
@@ -149,5 +155,5 @@ Not run
 
 The whole channel (chan, top) was not run at the crossings. The VDDM benches were not rerun
 where VDDA alone is raised, nor blk_row where VDDA alone is lowered, because those runs would
-repeat slow_cold or the sf corner. No block or bench was changed, so every failure above still
-stands.
+repeat slow_cold or the sf corner. Apart from kw_pkd, no block or bench changed after these runs,
+so every other failure above still stands.
