@@ -3,7 +3,8 @@
 * sequence at a 50 MHz clk, in clk cycles as kw_ctrl counts them
 * The bias settle is 10 cycles here against kw_ctrl's 50, because the fresh run at tt held the
 * same signal with both (124.451 mV) and the quiet microsecond costs a fifth of a run.
-.param tclk=20n t_start=20n
+.param tclk=20n t_start=40n
+.param t_pw=5n t_data=30n
 .param bias_cycles=10 rail_cycles=10 reset_cycles=3 gap_cycles=2
 .param write_cycles=75 settle_cycles=5 run_cycles=2
 .param t_test={t_start + bias_cycles*tclk}
@@ -38,29 +39,33 @@ vtest b_test 0 pwl(0 0 {t_test} 0 {t_test+tedge} {vdd} {t_quiet} {vdd} {t_quiet+
 vpdrst b_pd_rst 0 pwl(0 0 {t_rst} 0 {t_rst+tedge} {vdd} {t_rst_end} {vdd} {t_rst_end+tedge} 0)
 vrun b_run 0 pwl(0 0 {t_run} 0 {t_run+tedge} {vdd})
 
-* row controller's test write of ~P on twr, word line held until twr falls
-vpren b_pre_n 0 pwl(0 0 {t_twr} 0 {t_twr+tedge} {vdd} {t_twr_end+6n} {vdd} {t_twr_end+6n+tedge} 0)
-vwe b_we 0 pwl(0 0 {t_twr+2n} 0 {t_twr+2n+tedge} {vdd} {t_twr_end+5n} {vdd} {t_twr_end+5n+tedge} 0)
-vwli b_wli 0 pwl(0 0 {t_twr+5n} 0 {t_twr+5n+tedge} {vdd} {t_twr_end} {vdd} {t_twr_end+tedge} 0)
+* row controller: a normal write of P first, so every run starts from the same row whatever
+* the operating point found, then the test write of ~P on twr, word line held until twr falls
+vpren b_pre_n 0 pwl(0 0 {t_pw} 0 {t_pw+tedge} {vdd} {t_pw+16n} {vdd} {t_pw+16n+tedge} 0
++ {t_twr} 0 {t_twr+tedge} {vdd} {t_twr_end+6n} {vdd} {t_twr_end+6n+tedge} 0)
+vwe b_we 0 pwl(0 0 {t_pw+2n} 0 {t_pw+2n+tedge} {vdd} {t_pw+15n} {vdd} {t_pw+15n+tedge} 0
++ {t_twr+2n} 0 {t_twr+2n+tedge} {vdd} {t_twr_end+5n} {vdd} {t_twr_end+5n+tedge} 0)
+vwli b_wli 0 pwl(0 0 {t_pw+5n} 0 {t_pw+5n+tedge} {vdd} {t_pw+13n} {vdd} {t_pw+13n+tedge} 0
++ {t_twr+5n} 0 {t_twr+5n+tedge} {vdd} {t_twr_end} {vdd} {t_twr_end+tedge} 0)
 vsae b_sae 0 0
 
-* complement of the held pattern P = 0x5A3C on the data pins
-vd0 b_d0 0 {vdd}
-vd1 b_d1 0 {vdd}
-vd2 b_d2 0 0
-vd3 b_d3 0 0
-vd4 b_d4 0 0
-vd5 b_d5 0 0
-vd6 b_d6 0 {vdd}
-vd7 b_d7 0 {vdd}
-vd8 b_d8 0 {vdd}
-vd9 b_d9 0 0
-vd10 b_d10 0 {vdd}
-vd11 b_d11 0 0
-vd12 b_d12 0 0
-vd13 b_d13 0 {vdd}
-vd14 b_d14 0 0
-vd15 b_d15 0 {vdd}
+* P = 0x5A3C on the data pins for the first write, then its complement
+vd0 b_d0 0 pwl(0 0 {t_data} 0 {t_data+tedge} {vdd})
+vd1 b_d1 0 pwl(0 0 {t_data} 0 {t_data+tedge} {vdd})
+vd2 b_d2 0 pwl(0 {vdd} {t_data} {vdd} {t_data+tedge} 0)
+vd3 b_d3 0 pwl(0 {vdd} {t_data} {vdd} {t_data+tedge} 0)
+vd4 b_d4 0 pwl(0 {vdd} {t_data} {vdd} {t_data+tedge} 0)
+vd5 b_d5 0 pwl(0 {vdd} {t_data} {vdd} {t_data+tedge} 0)
+vd6 b_d6 0 pwl(0 0 {t_data} 0 {t_data+tedge} {vdd})
+vd7 b_d7 0 pwl(0 0 {t_data} 0 {t_data+tedge} {vdd})
+vd8 b_d8 0 pwl(0 0 {t_data} 0 {t_data+tedge} {vdd})
+vd9 b_d9 0 pwl(0 {vdd} {t_data} {vdd} {t_data+tedge} 0)
+vd10 b_d10 0 pwl(0 0 {t_data} 0 {t_data+tedge} {vdd})
+vd11 b_d11 0 pwl(0 {vdd} {t_data} {vdd} {t_data+tedge} 0)
+vd12 b_d12 0 pwl(0 {vdd} {t_data} {vdd} {t_data+tedge} 0)
+vd13 b_d13 0 pwl(0 0 {t_data} 0 {t_data+tedge} {vdd})
+vd14 b_d14 0 pwl(0 {vdd} {t_data} {vdd} {t_data+tedge} 0)
+vd15 b_d15 0 pwl(0 0 {t_data} 0 {t_data+tedge} {vdd})
 
 * kit buffers drive every pin
 xbuf_en en b_en vddd 0 sg13g2_buf_1
