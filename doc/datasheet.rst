@@ -51,6 +51,44 @@ with ``r(VDDA)`` the sensitivity at the reading's array supply relative to 1.20 
 between the committed points at 1.08 and 1.32 V. ``k`` and ``r`` are written by
 ``make calibrate`` to ``cal/kcal.inc`` from the cal bench at tt.
 
+The factor k changes with process, because the array-supply step also moves the unaged
+opposite pull-up, the driven bit line and the access device. The cal bench at each corner's
+process, run at 27 C with both supplies at 1.20 V (``signoff sim`` of cal with
+``--at supply_runs=0``, extracted kw_ivs and kw_pkd), gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Shift sensitivity, %/mV
+     - 0.1669
+     - 0.1515
+     - 0.1353
+     - 0.1385
+     - 0.1815
+   * - Array-supply sensitivity, %/mV
+     - 0.2530
+     - 0.2449
+     - 0.1895
+     - 0.2275
+     - 0.2514
+   * - k
+     - 0.660
+     - 0.619
+     - 0.714
+     - 0.609
+     - 0.722
+
+The committed k is the typical one, so a die at an nMOS-slow corner (ss, sf) reads up to
+7.7 % low and one at an nMOS-fast corner (ff, fs) up to 9.4 % high. The spread is larger than the plan's 5 %, and
+no quantity that the die shows by the supply step alone follows it; the read bench judges the
+result at every corner.
+
 Logic ports
 -----------
 
