@@ -4,146 +4,165 @@ kalagewatch is an aging monitor for one 16-cell row of a frame-buffer SRAM on IH
 (sg13_lv devices, 1.08 to 1.32 V, -20 to 85 C). It measures the NBTI drift of the row's pull-up
 devices by their write current. With test high, the row's supply current flows through an rsil
 sense resistor while the row is written with the complement of the data it held, so every aged
-pull-up fights its access device. An I-V stage and a peak detector hold the peak of that current,
-and a current-starved ring VCO turns it into a frequency. The logic counts the frequency in a
-gated window and subtracts the fresh count of the same die, row and held pattern.
+pull-up fights its access device. In test mode the word line ramps at about 1 V/us, so the fight
+is quasi-static and the row current tops at the pull-ups' current when the cells flip. An I-V
+stage and a peak detector hold that top, and a current-starved ring VCO, held still during the
+capture, turns it into a frequency. The logic counts the frequency in a gated window and
+subtracts the fresh count of the same die, row and held pattern.
 
 ```
  VDDA ──┬──────────[kw_hdr: header MH, off while TEST]─────────┬── VDDAR (cell rail, 2.4 pF)
         └─[RS]─ VSNS ─[kw_hdr: steering MS, on while TEST]─────┘      │
-          kw_ivs                                      16 x kw_bitcell ── WL ◄── kw_wldrv
+          kw_ivs                                      16 x kw_bitcell ── WL ◄── kw_wldrv (1 V/us in test)
             │ VIV, VZ                                 16 x kw_colio, kw_arrload (other 63 rows)
             ▼
-          kw_pkd ── HOLD ──► kw_vco ── VCO_OUT ──► kw_ctrl (count, delta = count - fresh)
-            ▲                   ▲
+          kw_pkd ── HOLD ──► kw_vco ── VCO_OUT ──► kw_ctrl (en, test, pd_rst, twr, run; count, delta)
+            ▲                   ▲ RUN
             └──── kw_bias (beta multiplier, start-up, EN) ─── IWLT to kw_wldrv
 ```
 
 A positive threshold shift of a pull-up lowers its current, so aging lowers the held peak, the
-frequency and the count. The shift is read as `-(delta / fresh) x 100 / S27`, with S27 the
-relative sensitivity in %/mV of the typical chain at 27 C (`cal/s27.inc`, written by
-`make calibrate`).
+frequency and the count. Each die is calibrated once at 27 C and 1.20 V with a 30 mV step of its
+array supply, and a shift is read as `-(delta / fresh) / (k x S_V x r(VDDA))`; the datasheet
+(`doc/datasheet.rst`) gives the procedure, the sequence and the ports.
 
 ## Results
 
-Every figure below is from a schematic simulation (no block is drawn yet) and names the run
-that produced it. Rows marked open are listed in `signoff/pending` with their reason.
+Every figure below is from a simulation with kw_ivs and kw_pkd as extracted from their layouts
+and the other blocks as schematics with estimated wire loads, except where the row says
+schematic. The last column names the run. "CI" is the sign-off run inside `.ci/run` on a clean
+clone of the committed tree (2bd407b, with an empty HOME); "pre" is `signoff run signoff/kalagewatch.toml` of e154663,
+stopped after chan and read to leave time for CI; "sim" is a `signoff sim` of that bench alone
+at the corners shown, on the same design. Rows marked open are in `signoff/pending` with their
+reason.
 
-The run behind each figure is named in the last column: "CI" is the sign-off run of the
-committed tree (`signoff run signoff/kalagewatch.toml` inside `.ci/run` on a clean clone, or the
-first full run where its figure did not change), "sim" a `signoff sim` of that bench alone at
-the corners shown, made after the benches' last fix and before the CI run.
-
-| Row | Limit | Result | Corner | Status | Run |
+| Row | Limit | Result | Corners | Status | Run |
 |---|---|---|---|---|---|
-| function_typical | >= 0.05 %/mV | 0.117 %/mV (fresh 154, aged 145, delta -9, reading 51 mV with S27 = 0.115 %/mV) | tt | met | CI, top |
-| function_corners | 0 failures | 0 at tt, slow, fast, fs; 1 at sf (aged count above fresh) | all | open | CI, top |
-| shift20 | >= 1 % | 0.81 % tt, 2.80 % fast, 0.62 % sf, 0.45 % fs; no figure at slow | all | open | CI, chan |
-| monotonic | >= 0 % | -4.8 % tt, -2.8 % fast, -1.5 % sf, -1.4 % fs | all | open | CI, chan |
-| read50 | <= 15 mV | readings from about -34 to 83 mV for 50 mV (frequencies of the sim, read with S27 = 0.115 %/mV) | tt, -20/27/85 C, 8 samples | open | sim, read |
-| ripple | < 5 mV | 102 tt, 13.5 slow, 52 fast, 29 sf, 209 fs mV | all | open | sim, ripple |
-| header_drop | <= 10 mV | 1.0 mV | slow, 85 C | met | sim, hdr |
-| measure_current | <= 400 uA | 185.7 uA (VDDM part 140.6 uA) | tt | met | CI, power |
-| gated_leakage | <= 50 nA | 96.2 nA | fast, 85 C | open | CI, leak |
-| peak_loop_stability | >= 45 deg | 60.6 deg worst | fast | met | CI, pkd_loop |
-| bias_startup | >= 1 uA | 1.31 uA worst | slow | met | CI, start |
-| cal_fresh (own) | <= 2 % | 0 % (S27 = 0.115 %/mV, recalibrated after the benches moved to gear integration) | tt | met | sim, cal |
-| logic_reset | 0 unknown | 0 | - | met | sim, logic |
-| flow_setup / flow_hold / flow_violations | >= 0 / >= 0 / 0 | 0.235 ns / 0.122 ns / 0 | slow and fast libraries | met | sim, flow |
+| shift20 | >= 1 % | 3.24 tt, 5.06 slow, 3.23 sf, 3.11 fs; 2.81 fast from a run voided by a 'timestep too small' | all | open | pre |
+| monotonic | >= 0 % | smallest step 1.12 tt, 1.64 slow, 1.31 sf, 0.65 fs; 0.44 fast from the voided run | all | open | pre |
+| read50 | <= 15 mV | 0.39 to 5.15 mV in the 13 of 24 runs that were not voided | tt, 8 samples, -20/27/85 C | open | pre |
+| read50_corners | <= 15 mV | 17.8 fast 85 C, 11.9 fast -20 C, 11.5 slow -20 C, 0.97 to 2.91 at sf and slow | slow, fast, sf, fs at -20/27/85 C | open | pre |
+| read5 (stretch) | <= 2 mV | 1.00 to 2.28 mV where measured | tt 27 C, 8 samples | printed | pre |
+| ripple | < 5 mV | 12.1 mV at sf | sf | open | sim |
+| header_drop | <= 10 mV | 0.95 mV | slow, 85 C | met | sim |
+| measure_current | <= 400 uA | 213.7 uA over the product's sequence (VDDA 51.6, VDDM 162.0; logic not counted) | tt | met | sim |
+| gated_leakage | <= 50 nA | 22.1 nA (kw_ivs 6.0, kw_pkd 6.5, kw_vco 5.7, kw_bias 2.2, IWLT 1.8) | fast, 85 C | met | sim |
+| function_typical | >= 0.05 %/mV | 0.140 %/mV (fresh 43, aged 40 in a 16-cycle window) | tt | met | sim |
+| function_corners | 0 failures | 0 at every corner (fresh 21 to 61, delta -3 or -4; P, ~P and P read back) | all | met | sim |
+| peak_loop_stability | >= 45 deg | 13.6 fast, 37.2 sf, at VIV 0.33 V and 75 nA of charge | fast, sf | open | sim |
+| bias_startup | >= 1 uA | 1.93 tt, 1.25 slow, 2.75 fast (schematic kw_pkd of the time) | tt, slow, fast | met | sim |
+| pkd_droop (own) | <= 1 mV | 0.31 fast, 0.10 fs | fast, fs at 85 C | met | sim |
+| cal_fresh (own) | <= 2 % | k = 0.660, supply correction 1.103 at 1.08 V and 0.719 at 1.32 V | tt | met | sim (make calibrate) |
+| logic_reset | 0 unknown | 0 | - | met | sim |
+| flow_setup / flow_hold / flow_violations | >= 0 / >= 0 / 0 | 0.314 ns / 0.123 ns / 0 | slow and fast libraries | met | sim |
+| kw_ivs (kw_ivs.toml) | DRC, LVS, 1.70 <= G <= 1.78 | 0 errors, match, G 1.732 to 1.745 | tt, slow, fast | met | sim |
+| kw_pkd (kw_pkd.toml) | DRC, LVS, capture within 3 % | 0 errors, match, 1.25 to 1.34 % | tt, slow, fast | met | sim |
 | model_agreement, logic_bench | | not built | | open | |
 
-All figures are from schematics with estimated wire loads; no block is drawn yet. The main
-weakness is kw_pkd: it holds HOLD 55 to 63 mV below the input's peak, so the held value
-follows the loop's lag instead of the row current. That makes the sweep non-monotonic and the
-small-shift readings erratic, and it is the cause named for most open rows in
-`signoff/pending`. The first full sign-off run took 39 minutes on 8 cores, and `.ci/run` on a
-clean clone took 46 minutes and ended in SIGNOFF OPEN with both planted faults caught.
-
-## Blocks
-
-| Block | File | Ports |
-|---|---|---|
-| kw_bitcell | xschem/kw_bitcell.sch | BL BLB WL VDDC VSS |
-| kw_colio | xschem/kw_colio.sch | BL BLB PRE_N WE D SAE Q VDDA VSS |
-| kw_wldrv | xschem/kw_wldrv.sch | WLI TEST IWLT WL VDDA VSS |
-| kw_arrload | xschem/kw_arrload.sch | BL0..BL15 BLB0..BLB15 VDDAR VSS |
-| kw_hdr | xschem/kw_hdr.sch | VDDA VSNS VDDAR TEST VSS |
-| kw_ivs | xschem/kw_ivs.sch | VDDA VSNS VIV VZ ISNK EN VSS |
-| kw_pkd | xschem/kw_pkd.sch | VIV HOLD PD_RST ITAIL ILIM EN VDDM VSS |
-| kw_vco | xschem/kw_vco.sch | HOLD VZ ITAIL IMIN EN VCO_OUT VDDM VSS |
-| kw_bias | xschem/kw_bias.sch | EN ISNK ITAIL_PK ILIM ITAIL_VCO IMIN IWLT VDDM VSS |
-| kw_row16 | spice/kw_row16.spice | row of 16 cells with its periphery and array load |
-| kw_monitor | spice/kw_monitor.spice | header, I-V stage, peak detector, VCO and bias |
-| kw_top | spice/kw_top.spice | row and monitor |
-| kw_ctrl | rtl/kw_ctrl.sv | sequencer and gated-window counter |
-
-kw_bias sinks a reference current from each of its outputs, and every consumer mirrors it
-locally. VDDA feeds the array, the row periphery, kw_hdr and kw_ivs; VDDM feeds kw_pkd, kw_vco
-and kw_bias; the logic runs on VDDD. The datasheet (`doc/datasheet.rst`) describes the
-measurement sequence, the logic's ports and what changed from the published 65 nm design.
+The channel itself reads the row: over 0 to 100 mV the counted frequency falls 15.6 % at tt
+and 22 % at slow, monotonic in every 10 mV step at every corner. What stays open is mostly
+numerical and calibration work: gear integration stops at the cells' flip in about a third of
+the fast and read runs, which voids them, a single typical k cannot serve the nMOS-fast corners
+at 85 C, and the drawn peak detector's loop loses its margin at the smallest charge current.
 
 ## Levels
 
-The block benches give these levels (schematic; kw_ivs from blk_ivs, the row from blk_row, the
-VCO from blk_vco with kw_bias feeding it). They were run with `signoff sim` through short
-configurations that listed only the leaves under test; the block benches are not in
-`signoff/kalagewatch.toml`, so CI does not rerun them.
+The whole channel at 0 mV of aging (chan, pre run, extracted kw_ivs and kw_pkd):
 
 | Quantity | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| Row peak current at 0 mV, uA (blk_row) | 338 | 179 | 531 | 264 | 392 |
-| Row peak slope, % per 10 mV (blk_row) | 1.72 | 2.70 | 1.13 | 1.97 | 1.49 |
-| kw_ivs gain G (blk_ivs) | 1.737 | 1.731 | 1.743 | 1.732 | 1.742 |
-| VZ, V (blk_ivs) | 0.109 | 0.105 | 0.111 | 0.093 | 0.128 |
-| VIV at 550 uA, V (blk_ivs) | 0.306 | 0.287 | 0.311 | 0.257 | 0.361 |
-| VCO at HOLD - VZ = 100 / 200 mV, MHz (blk_vco) | 108 / 210 | 91 / 178 | 88 / 188 | 128 / 230 | 79 / 164 |
-| Peak-detector loop phase margin, deg (pkd_loop) | 63.9 | 69.1 | 60.6 | 66.0 | 62.3 |
-| Bias reference ISNK, uA (blk_bias) | 9.67 | 7.38 | 12.47 | 9.08 | 10.22 |
+| V(RS) at the top, mV | 72.2 | 38.8 | 114.7 | 50.7 | 95.8 |
+| VIV - VZ at the top, mV | 127.4 | 67.6 | 196.2 | 87.3 | 167.9 |
+| HOLD - VZ, mV | 124.8 | 66.1 | 191.9 | 84.5 | 164.9 |
+| held fraction (HOLD - VZ)/(VIV - VZ) | 0.980 | 0.977 | 0.978 | 0.968 | 0.982 |
+| its spread over 0 to 100 mV, % | 0.89 | 2.26 | 1.88 | 1.46 | 1.64 |
+| f at 0 / 100 mV, MHz | 138.2 / 116.7 | 67.3 / 52.4 | 200.1 / 172.5 | 109.8 / 92.4 | 143.6 / 121.0 |
+| bias core current, uA | 4.68 | 3.51 | 6.14 | 4.35 | 4.99 |
 
-The word line ramps in 30.7 ns (10 to 90 %) at tt in test mode (blk_row). The tt column of the
-row is from the current word-line cap; the other corners were run with the earlier 24 ns ramp. The row's peak
-current at the fast corner gives about 106 mV across RS, close to the 0.2 V signal range.
+The row current tops 0.47 us (fast) to 1.06 us (slow) after the test write starts. The levels
+of the blocks at the crossings of process, supply and temperature are in `doc/crossings.rst`.
+
+## Blocks
+
+| Block | File | Ports | Drawn |
+|---|---|---|---|
+| kw_bitcell | xschem/kw_bitcell.sch | BL BLB WL VDDC VSS | no |
+| kw_colio | xschem/kw_colio.sch | BL BLB PRE_N WE D SAE Q VDDA VSS | no |
+| kw_wldrv | xschem/kw_wldrv.sch | WLI TEST IWLT WL VDDA VSS | no |
+| kw_arrload | xschem/kw_arrload.sch | BL0..BL15 BLB0..BLB15 VDDAR VSS | no |
+| kw_hdr | xschem/kw_hdr.sch | VDDA VSNS VDDAR TEST VSS | no |
+| kw_ivs | xschem/kw_ivs.sch | VDDA VSNS VIV VZ ISNK EN VSS | layout/kw_ivs.tcl |
+| kw_pkd | xschem/kw_pkd.sch | VIV HOLD PD_RST ITAIL ILIM EN VDDM VSS | layout/kw_pkd.tcl |
+| kw_vco | xschem/kw_vco.sch | HOLD VZ ITAIL IMIN EN RUN VCO_OUT VDDM VSS | no |
+| kw_bias | xschem/kw_bias.sch | EN ISNK ITAIL_PK ILIM ITAIL_VCO IMIN IWLT VDDM VSS | no |
+| kw_row16 | spice/kw_row16.spice | row of 16 cells with its periphery and array load | |
+| kw_monitor | spice/kw_monitor.spice | header, I-V stage, peak detector, VCO and bias | |
+| kw_top | spice/kw_top.spice | row and monitor | |
+| kw_ctrl | rtl/kw_ctrl.sv | sequencer and gated-window counter | flow/ (ORFS) |
+
+kw_bias sinks a reference current from each of its outputs, and every consumer mirrors it
+locally. VDDA feeds the array, the row periphery, kw_hdr and kw_ivs; VDDM feeds kw_pkd, kw_vco
+and kw_bias; the logic runs on VDDD. kw_vco, kw_bias and kw_pkd gate their supplies with a pMOS
+switch at L = 0.5 um, kw_ivs with a stacked footer. kw_ivs and kw_pkd are drawn by Magic scripts
+(`make layout`) and signed off on their own by `signoff/kw_ivs.toml` and `signoff/kw_pkd.toml`;
+every row of `signoff/kalagewatch.toml` simulates their extracted netlists. The wires between
+the blocks stay estimated (`spice/kw_monitor.spice`), because the top level is not drawn.
+
+![kw_ivs](doc/kw_ivs_layout.png)
+![kw_pkd](doc/kw_pkd_layout.png)
 
 ## Use
 
 You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with the PSP OSDI models, xschem,
-Icarus Verilog, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off
-command, installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+Magic, Icarus Verilog, OpenROAD-flow-scripts, Python 3 with numpy, scipy, pytest and klayout,
+and `signoff`, the project's sign-off command, installed on the machine. Only a run whose last
+line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed
+in `signoff/pending`.
 
 ```
-make        # netlists from the schematics, then the whole circuit at tt with its logic
-make test   # unit tests, the logic testbench, and signoff run on every configuration
+make              # netlists, layouts, then the whole circuit at tt with its logic
+make test         # unit tests, the logic testbench, the layout rules, signoff run on every configuration
+make calibrate    # cal/kcal.inc (k and the supply correction) from the cal bench at tt
+make blocks CORNER=slow      # the block benches of benches/blocks.toml at one corner
+make crossings    # the block benches at the crossings of benches/crossings.toml (doc/crossings.rst)
 ```
 
-`make` prints the fresh count, the 50 mV aged count, delta and the reading in mV.
-`make calibrate` rewrites `cal/s27.inc` from the cal bench at tt. `.ci/run` installs the Python
-packages, builds from the schematics and runs `make test`, then prints `signoff/pending`.
+`make` prints the fresh count, the 50 mV aged count, delta and the counted shift per mV.
+`.ci/run` installs the Python packages, builds from the sources and runs `make test`, then prints
+`signoff/pending`.
 
 ## Benches
 
 The benches are plain ngspice decks in `benches/`, run by `signoff` at the five corners of
-`signoff/kalagewatch.limits.toml`. The channel benches share `benches/kw_stim.spice`, which
-drives every pin through kit buffers. Aging is applied with `alter` on the `delvto` of each
-stressed pull-up, as its drawn value plus the shift. The frequency is the mean over 30 VCO
-periods from the first and last edges after the window opens (chan, read, cal) or over a 1 us
-window of ten ripple periods (ripple); `scripts/kwmeas.py` holds this measurement code and
-`tests/test_kwmeas.py` its tests.
+`signoff/kalagewatch.limits.toml`. The channel decks share `benches/kw_chan_top.spice` and
+`benches/kw_stim.spice`, which holds kw_ctrl's sequence in clk cycles and drives every pin
+through kit buffers, and three control files: `kw_drawn.ctl` reads the stressed pull-ups' drawn
+`delvto`, `kw_age.ctl` sets it to the drawn value plus the shift, and `kw_measure.ctl` runs one
+measurement. Each run first writes P with a normal write, checks that the test write flipped the
+row, prints V(RS), VIV and HOLD at the capture, the held fraction and the bias current, and takes
+f as the mean over eight VCO periods from the window's opening. `scripts/kwmeas.py` holds the
+measurement code and `tests/` its tests.
 
 | Bench | What it runs | Rows |
 |---|---|---|
 | chan | shifts 0 to 100 mV in 10 mV steps | shift20, monotonic |
-| read | 0 and 50 mV, and 5 mV at 27 C, read with S27, mismatch samples | read50, read5 |
-| ripple | 20 mV, 10 MHz on VDDM at two phases 90 degrees apart from the capture, and a 5 mV shift | ripple |
-| hdr | normal write of the complement with test low | header_drop |
-| power, leak | one measurement; the gated state | measure_current, gated_leakage |
-| top | whole circuit with kw_ctrl in Icarus through d_cosim: pattern write and read, fresh, then 50 mV aged with the fresh count loaded | function_typical, function_corners |
-| pkd_loop | loop gain of the peak detector while it tracks | peak_loop_stability |
-| start | fast and slow supply ramps and an enable toggle | bias_startup |
-| cal | S27 against `cal/s27.inc` | cal_fresh (the project's own) |
-| blk_* | block benches of the leaves, outside the sign-off configuration | level table only |
+| read | the die's calibration at 27 C and 1.20 V, then 0 and 50 mV (and 5 mV at 27 C) at the run's supply and temperature; 8 mismatch samples at tt | read50, read50_corners, read5 |
+| ripple | 20 mV, 10 MHz on VDDM at four phases referred to the cells' flip, f over two ripple periods, and a 5 mV shift | ripple |
+| hdr | normal write of ~P into all 16 cells with test low | header_drop |
+| power | one measurement by phases, averaged over the product's sequence with a 2000-cycle window | measure_current |
+| leak | the gated state after a measurement, per block from a transient | gated_leakage |
+| top | whole circuit with kw_ctrl in Icarus through d_cosim: P written and read, fresh, then 50 mV aged with the fresh count loaded, ~P read back, P restored and read | function_typical, function_corners |
+| pkd_loop | loop gain of kw_pkd biased by kw_bias, charger current and VIV swept | peak_loop_stability |
+| start | fast and slow supply ramps, VDDA after VDDM, an enable toggle, each output into its real consumer | bias_startup |
+| droop | kw_pkd alone holding over the 40 us window | pkd_droop (the project's own) |
+| cal | k and the supply correction at 27 C against `cal/kcal.inc` | cal_fresh (the project's own) |
+| logic, flow | the reset test in Icarus; ORFS on ihp-sg13g2, slow and fast, 5 % derate | logic_reset, flow_* |
+| blk_* | block benches of the leaves (`benches/blocks.toml`), outside the sign-off configuration | |
 
-The top bench runs two ngspice processes, because ngspice 45 cannot run a second transient
-with the same d_cosim instance; the fresh count of the first run is loaded through the logic's
-pins in the second. The planted fault `tests/faults/bias_footer_enable.patch` wires the bias
-core's footer to the inverted enable and must fail bias_startup.
+The top bench runs two ngspice processes, because ngspice 45 cannot run a second transient with
+the same d_cosim instance. The planted faults are `tests/faults/bias_footer_enable.patch` (the
+bias core's footer on the inverted enable; fails bias_startup), `tests/faults/ctrl_delta_reset.patch`
+(delta's reset dropped; fails logic_reset) and `tests/faults/ivs_layout_bulk_via.patch` (the
+vias from kw_ivs's ring pads to their bulk wires left out; fails its LVS).
+`scripts/layout_rules.py` measures LU.b and the wide-metal spacing rules on both drawn blocks in
+`make test` (`make rules`).
