@@ -86,7 +86,7 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
      - chan and read measured f on a sequence other than kw_ctrl's, so their f(0) did not match top's count.
      - every chain row
      - benches/kw_stim.spice holds kw_ctrl's timing in cycles (bias settle shortened to 10 cycles, see the stimulus); f is taken over eight periods from the window's opening.
-     - chan's f(0) against top's fresh count at tt
+     - chan's f(0) against top's fresh count at tt (138.2 MHz, 44.2 counts in 16 cycles, against 43 counted)
    * - R11
      - pkd_loop biased kw_pkd from ideal sinks at one easy point.
      - peak_loop_stability shown at one point

@@ -61,9 +61,12 @@ reason.
 
 The channel itself reads the row: over 0 to 100 mV the counted frequency falls 15.6 % at tt
 and 22 % at slow, monotonic in every 10 mV step at every corner. What stays open is mostly
-numerical and calibration work: gear integration stops at the cells' flip in about a third of
-the fast and read runs, which voids them, a single typical k cannot serve the nMOS-fast corners
-at 85 C, and the drawn peak detector's loop loses its margin at the smallest charge current.
+numerical and calibration work: gear integration stopped at the cells' flip in 13 of the 36 read
+runs and in one of the 55 chan transients, which voids those runs; a single typical k cannot
+serve the nMOS-fast corner at 85 C; and the drawn peak detector's loop loses its margin at the
+smallest charge current. The whole circuit's fresh count at tt (43 in 16 cycles) agrees with
+chan's f(0) (138.2 MHz, 44.2 counts) within the count's quantisation and the window's first
+synchronised edge.
 
 ## Levels
 
