@@ -203,3 +203,23 @@ and that ignored the cells' .ic lines: the second shift started with the row alr
 from the first shift's write, so the test write did nothing and f fell from 67.1 to 26.1 MHz
 (chan, slow). A 1 Tohm shunt on every node lets the operating point converge, so the .ic lines
 hold, and every run now checks that the test write flipped the row.
+
+Runs voided at the cells' flip
+------------------------------
+
+In the sign-off run before CI, 13 of the 36 read runs and one chan transient (fast, 100 mV)
+stopped with 'timestep too small' on VCO_OUT at the cells' flip, at about 1.0 us at the fast
+and fs corners and 1.2 us elsewhere. The measurement reruns such a transient with a 0.5 ns step
+and mostly finishes, but signoff voids a run with any ngspice error, so those rows have no
+figure there. The cause is Newton's failure to converge through the regenerative flip with gear
+integration; a larger iteration limit per time point (itl4) or a different step near the flip
+is the next thing to try, on the whole run.
+
+Peak-detector loop margin lost in the layout
+--------------------------------------------
+
+The drawn kw_pkd has 13.6 deg of phase margin at fast and 37.2 deg at sf, at VIV 0.33 V with
+75 nA of charge current (pkd_loop, extracted), where its schematic had 46.3 deg at worst. The
+layout's capacitance on the current-mode output and the charger stack moves the second pole
+down at the smallest charge current. Not yet mended: the next step is to re-run pkd_loop on the
+extracted netlist while moving the standing current and the bleed, and to shorten those nets.
