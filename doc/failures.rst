@@ -209,7 +209,7 @@ Runs voided at the cells' flip
 
 In the sign-off run before CI, 13 of the 36 read runs and one chan transient (fast, 100 mV)
 stopped with 'timestep too small' on VCO_OUT at the cells' flip, at about 1.0 us at the fast
-and fs corners and 1.2 us elsewhere. The measurement reruns such a transient with a 0.5 ns step
+corner and 1.2 us at tt. The measurement reruns such a transient with a 0.5 ns step
 and mostly finishes, but signoff voids a run with any ngspice error, so those rows have no
 figure there. The cause is Newton's failure to converge through the regenerative flip with gear
 integration; a larger iteration limit per time point (itl4) or a different step near the flip
