@@ -68,6 +68,12 @@ smallest charge current. The whole circuit's fresh count at tt (43 in 16 cycles)
 chan's f(0) (138.2 MHz, 44.2 counts) within the count's quantisation and the window's first
 synchronised edge.
 
+The sign-off run of `signoff/kalagewatch.toml` took 47 minutes for chan and read alone on 8
+cores (pre run); the whole `.ci/run` is estimated at 90 to 110 minutes from its progress, far over
+the 30-minute aim, with read's 36 runs of four or five transients the largest part. The clean-clone
+`.ci/run` of 2bd407b had finished chan and read, with the same figures as the pre run, when this
+was written; its verdict is not recorded here.
+
 ## Levels
 
 The whole channel at 0 mV of aging (chan, pre run, extracted kw_ivs and kw_pkd):
