@@ -34,7 +34,7 @@ def measured_move(started):
     return None
 
 
-def main():
+def simulate():
     print("calibrate: cal bench at tt", flush=True)
 
     # File times come from the kernel's coarse clock and can lag time() by a tick
@@ -50,6 +50,18 @@ def main():
             print(result.stderr, end="", file=sys.stderr)
             raise SystemExit(f"calibrate: signoff sim exited with {result.returncode}")
         print(f"calibrate: cal_fresh missed with a move of {move} %, recalibrating", flush=True)
+    return started
+
+
+def main():
+    # Read the earlier run with --reuse, which signoff voids when a transient had to be rerun
+    if sys.argv[1:] not in ([], ["--reuse"]):
+        raise SystemExit("usage: calibrate.py [--reuse]")
+    if sys.argv[1:]:
+        print(f"calibrate: reading the earlier run in {LOG.relative_to(ROOT)}", flush=True)
+        started = 0.0
+    else:
+        started = simulate()
 
     # Refuse a log left by an earlier run, which a failed simulation would leave in place
     if not LOG.exists():
