@@ -52,9 +52,9 @@ between the committed points at 1.08 and 1.32 V. ``k`` and ``r`` are written by
 ``make calibrate`` to ``cal/kcal.inc`` from the cal bench at tt.
 
 The factor k changes with process, because the array-supply step also moves the unaged
-opposite pull-up, the driven bit line and the access device. The cal bench at each corner's
-process, run at 27 C with both supplies at 1.20 V (``signoff sim`` of cal with
-``--at supply_runs=0``, extracted kw_ivs and kw_pkd), gives:
+opposite pull-up, the driven bit line and the access device. The first three runs of the cal
+bench at each corner's process, at 27 C with both supplies at 1.20 V (``signoff sim`` of cal,
+extracted kw_ivs and kw_pkd), give:
 
 .. list-table::
    :header-rows: 1
@@ -66,27 +66,28 @@ process, run at 27 C with both supplies at 1.20 V (``signoff sim`` of cal with
      - sf
      - fs
    * - Shift sensitivity, %/mV
-     - 0.1669
-     - 0.1515
-     - 0.1353
-     - 0.1385
-     - 0.1815
+     - 0.1533
+     - 0.1637
+     - 0.1572
+     - 0.1412
+     - 0.1631
    * - Array-supply sensitivity, %/mV
-     - 0.2530
-     - 0.2449
-     - 0.1895
-     - 0.2275
-     - 0.2514
+     - 0.2226
+     - 0.2417
+     - 0.2175
+     - 0.2287
+     - 0.2328
    * - k
-     - 0.660
-     - 0.619
-     - 0.714
-     - 0.609
-     - 0.722
+     - 0.689
+     - 0.677
+     - 0.723
+     - 0.617
+     - 0.701
 
-The committed k is the typical one, so a die at an nMOS-slow corner (ss, sf) reads up to
-7.7 % low and one at an nMOS-fast corner (ff, fs) up to 9.4 % high. The spread is larger than the plan's 5 %, and
-no quantity that the die shows by the supply step alone follows it; the read bench judges the
+The committed k is the typical one, so a die at the sf corner reads 10.4 % low and one at the
+ff corner 4.9 % high. The spread is larger than the plan's 5 %. A k fitted over the five corners
+on the die's own sensitivity to a 30 mV step up of VDDA held the corners within 4.3 % but missed
+tt mismatch samples by up to 19 %, so the single typical k is kept; the read bench judges the
 result at every corner.
 
 Logic ports

@@ -211,9 +211,31 @@ In the sign-off run before CI, 13 of the 36 read runs and one chan transient (fa
 stopped with 'timestep too small' on VCO_OUT at the cells' flip, at about 1.0 us at the fast
 corner and 1.2 us at tt. The measurement reruns such a transient with a 0.5 ns step
 and mostly finishes, but signoff voids a run with any ngspice error, so those rows have no
-figure there. The cause is Newton's failure to converge through the regenerative flip with gear
-integration; a larger iteration limit per time point (itl4) or a different step near the flip
-is the next thing to try, on the whole run.
+figure there. The clean-clone CI run voided the same runs (its read5 note names the same three
+27 C samples), so the voids repeat on the same inputs.
+
+The stop is not slow convergence. With ngspice's debug output the Newton solution holds NaN
+at every node from the failing time point on, and VCO_OUT is only the first node checked. A
+device evaluation returns NaN at some bias that the flip passes through, and no smaller step
+gets past it. The device has not been found yet.
+
+Attempts, each on copies of two voided runs that stop at the same time point when rerun (read
+at tt: the 27 C calibration step of sample 4, and the 50 mV run of sample 7 at -20 C with
+``abstol=1e-11``):
+
+- ``itl4=100``: the same stop at the same time point, so the iteration limit is not reached.
+- ``maxord=2``: the same stop (it is already the default).
+- ``abstol=1e-11``: the copied run went through, but the whole read bench at tt then stopped in
+  two other -20 C runs.
+- ``pivrel=1e-2``: both copied runs went through, but the whole read bench at tt stopped in three
+  of the eight 27 C runs.
+- ``gmin=1e-11``, KLU and the trapezoidal rule: each copied run went through. None was tried on
+  a whole bench.
+
+Every change that alters the step sequence moves the stops to other runs, and f(0) moves by
+0.04 to 0.4 % between these settings (trapezoidal 1.3 %, with HOLD 1.1 mV lower). The benches
+keep their settings. Finding the device that returns NaN (by the node voltages at the last
+accepted time point) is the next step.
 
 Peak-detector loop margin lost in the layout
 --------------------------------------------
@@ -223,3 +245,25 @@ The drawn kw_pkd has 13.6 deg of phase margin at fast and 37.2 deg at sf, at VIV
 layout's capacitance on the current-mode output and the charger stack moves the second pole
 down at the smallest charge current. Not yet mended: the next step is to re-run pkd_loop on the
 extracted netlist while moving the standing current and the bleed, and to shorten those nets.
+
+Stale calibration constants
+---------------------------
+
+The committed ``cal/kcal.inc`` came from an earlier chain: k was 0.660 where the current chain
+gives 0.689, and the supply correction at 1.32 V was 0.719 where it gives 0.892. The fast
+corner therefore read a 50 mV shift 17.8 mV off at 85 C, and cal_fresh moved 4.40 % (read at
+fast and slow, cal at tt). The constants are regenerated from the cal run at tt. That run is
+voided at the cells' flip (its fresh run at 1.08 V stops at 1.30 us and finishes on the 0.5 ns
+rerun), so ``python3 scripts/calibrate.py --reuse`` writes the file from its log. With the new
+constants the read bench's logs from the clean-clone run read 50 mV within 0.14 to 5.27 mV at
+tt and 0.86 to 7.14 mV at the other corners, where a figure exists.
+
+A k fitted over the five corners on the die's own sensitivity to a 30 mV step up of VDDA
+(k = 0.0606 + 2.608 x that sensitivity in %/mV) held the corners within 4.3 %, and within 6.6 %
+with one corner left out, but missed three tt mismatch samples at 27 C by -7.7, +19.3 and
++12.7 %, where the typical k missed by 3.6, 6.5 and 1.1 % (cal and read, tt). Mismatch moves
+the step-up sensitivity by about 12 % but k by only 1 to 6 %, so the fit was not adopted.
+The die's fresh frequency (worst 9.6 % over the corners), the step-down sensitivity (9.4 %)
+and the ratio of the two steps (8.7 % with one corner left out) did no better. The cell-ground
+step of the plan has not been tried.
+

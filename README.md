@@ -32,17 +32,19 @@ Every figure below is from a simulation with kw_ivs and kw_pkd as extracted from
 and the other blocks as schematics with estimated wire loads, except where the row says
 schematic. The last column names the run. "CI" is the sign-off run inside `.ci/run` on a clean
 clone of the committed tree (2bd407b, with an empty HOME); "pre" is `signoff run signoff/kalagewatch.toml` of e154663,
-stopped after chan and read to leave time for CI; "sim" is a `signoff sim` of that bench alone
-at the corners shown, on the same design. Rows marked open are in `signoff/pending` with their
+stopped after chan and read to leave time for CI; "CI logs, new k" is scripts/post_read.py run
+again on the read logs of the clean-clone run with the regenerated `cal/kcal.inc` (the
+simulations do not read it); "sim" is a `signoff sim` of that bench alone at the corners shown,
+on the same design. Rows marked open are in `signoff/pending` with their
 reason.
 
 | Row | Limit | Result | Corners | Status | Run |
 |---|---|---|---|---|---|
 | shift20 | >= 1 % | 3.24 tt, 5.06 slow, 3.23 sf, 3.11 fs; 2.81 fast from a run voided by a 'timestep too small' | all | open | pre |
 | monotonic | >= 0 % | smallest step 1.12 tt, 1.64 slow, 1.31 sf, 0.65 fs; 0.44 fast from the voided run | all | open | pre |
-| read50 | <= 15 mV | 0.39 to 5.15 mV in the 13 of 24 runs that were not voided | tt, 8 samples, -20/27/85 C | open | pre |
-| read50_corners | <= 15 mV | 17.8 fast 85 C, 11.9 fast -20 C, 11.5 slow -20 C, 0.97 to 2.91 at sf and slow | slow, fast, sf, fs at -20/27/85 C | open | pre |
-| read5 (stretch) | <= 2 mV | 1.00 to 2.28 mV where measured | tt 27 C, 8 samples | printed | pre |
+| read50 | <= 15 mV | 0.14 to 5.27 mV in all 24 logs; 11 runs voided at the flip | tt, 8 samples, -20/27/85 C | open | CI logs, new k |
+| read50_corners | <= 15 mV | 0.86 to 7.14 mV (worst slow -20 C); fast 27 C no figure; sf 27 C and slow 85 C voided | slow, fast, sf, fs at -20/27/85 C | open | CI logs, new k |
+| read5 (stretch) | <= 2 mV | 0.85 to 2.06 mV in all 8 logs; 3 runs voided | tt 27 C, 8 samples | printed | CI logs, new k |
 | ripple | < 5 mV | 12.1 mV at sf | sf | open | sim |
 | header_drop | <= 10 mV | 0.95 mV | slow, 85 C | met | sim |
 | measure_current | <= 400 uA | 213.7 uA over the product's sequence (VDDA 51.6, VDDM 162.0; logic not counted) | tt | met | sim |
@@ -50,29 +52,31 @@ reason.
 | function_typical | >= 0.05 %/mV | 0.140 %/mV (fresh 43, aged 40 in a 16-cycle window) | tt | met | sim |
 | function_corners | 0 failures | 0 at every corner (fresh 21 to 61, delta -3 or -4; P, ~P and P read back) | all | met | sim |
 | peak_loop_stability | >= 45 deg | 13.6 fast, 37.2 sf, at VIV 0.33 V and 75 nA of charge | fast, sf | open | sim |
-| bias_startup | >= 1 uA | 1.93 tt, 1.25 slow, 2.75 fast (schematic kw_pkd of the time) | tt, slow, fast | met | sim |
+| bias_startup | >= 1 uA | 1.92 tt, 1.25 slow, 2.75 fast, 1.65 sf, 2.18 fs | all | met | sim |
 | pkd_droop (own) | <= 1 mV | 0.31 fast, 0.10 fs | fast, fs at 85 C | met | sim |
-| cal_fresh (own) | <= 2 % | k = 0.660, supply correction 1.103 at 1.08 V and 0.719 at 1.32 V | tt | met | sim (make calibrate) |
+| cal_fresh (own) | <= 2 % | k = 0.689, supply correction 1.137 at 1.08 V and 0.892 at 1.32 V, from a run voided at the flip | tt | open | sim (calibrate.py --reuse) |
 | logic_reset | 0 unknown | 0 | - | met | sim |
-| flow_setup / flow_hold / flow_violations | >= 0 / >= 0 / 0 | 0.314 ns / 0.123 ns / 0 | slow and fast libraries | met | sim |
+| flow_setup / flow_hold / flow_violations | >= 0 / >= 0 / 0 | 0.331 ns / 0.114 ns / 0 | slow and fast libraries | met | sim |
 | kw_ivs (kw_ivs.toml) | DRC, LVS, 1.70 <= G <= 1.78 | 0 errors, match, G 1.732 to 1.745 | tt, slow, fast | met | sim |
 | kw_pkd (kw_pkd.toml) | DRC, LVS, capture within 3 % | 0 errors, match, 1.25 to 1.34 % | tt, slow, fast | met | sim |
 | model_agreement, logic_bench | | not built | | open | |
 
 The channel itself reads the row: over 0 to 100 mV the counted frequency falls 15.6 % at tt
 and 22 % at slow, monotonic in every 10 mV step at every corner. What stays open is mostly
-numerical and calibration work: gear integration stopped at the cells' flip in 13 of the 36 read
-runs and in one of the 55 chan transients, which voids those runs; a single typical k cannot
-serve the nMOS-fast corner at 85 C; and the drawn peak detector's loop loses its margin at the
-smallest charge current. The whole circuit's fresh count at tt (43 in 16 cycles) agrees with
-chan's f(0) (138.2 MHz, 44.2 counts) within the count's quantisation and the window's first
-synchronised edge.
+numerical: at the cells' flip a device evaluation returns NaN in some transients, ngspice stops
+with 'timestep too small', and signoff voids the run. That happens in 11 of the 24 read runs at
+tt, three of the twelve at the other corners, one of the 55 chan transients (fast) and the cal
+run at tt, whose logs, reruns included, all meet their limits. A single typical k leaves sf
+10.4 % low, and the drawn peak detector's loop loses its margin at the smallest charge current.
+The whole circuit's fresh count at tt (43 in 16 cycles) agrees with chan's f(0) (138.2 MHz,
+44.2 counts) within the count's quantisation and the window's first synchronised edge.
 
-The sign-off run of `signoff/kalagewatch.toml` took 47 minutes for chan and read alone on 8
-cores (pre run); the whole `.ci/run` is estimated at 90 to 110 minutes from its progress, far over
-the 30-minute aim, with read's 36 runs of four or five transients the largest part. The clean-clone
-`.ci/run` of 2bd407b had finished chan and read, with the same figures as the pre run, when this
-was written; its verdict is not recorded here.
+The clean-clone `.ci/run` of 2bd407b took 91 minutes on 8 cores (5464 s), far over the
+30-minute aim, with read's 36 runs of four or five transients the largest part. It ended in
+SIGNOFF FAIL on the spec check. The part of its output on record does not name the row, but
+cal_fresh, which was not in `signoff/pending`, fails on that tree: its run at tt is voided at
+the flip (a rerun here stopped at the same time point), and k had moved 4.40 % from stale
+committed constants. The constants are regenerated and cal_fresh is listed.
 
 ## Levels
 
@@ -132,6 +136,7 @@ in `signoff/pending`.
 make              # netlists, layouts, then the whole circuit at tt with its logic
 make test         # unit tests, the logic testbench, the layout rules, signoff run on every configuration
 make calibrate    # cal/kcal.inc (k and the supply correction) from the cal bench at tt
+python3 scripts/calibrate.py --reuse   # the same from the last cal run's log, while that run is voided
 make blocks CORNER=slow      # the block benches of benches/blocks.toml at one corner
 make crossings    # the block benches at the crossings of benches/crossings.toml (doc/crossings.rst)
 ```
