@@ -246,6 +246,20 @@ layout's capacitance on the current-mode output and the charger stack moves the 
 down at the smallest charge current. Not yet mended: the next step is to re-run pkd_loop on the
 extracted netlist while moving the standing current and the bleed, and to shorten those nets.
 
+A second attempt found the cause in the extracted capacitances. At 75 nA of charge the bottom
+device of the charger's P stack carries about 40 nA, so node P has a high impedance, and the
+layout put 46 fF on P, 20 fF on PD1 and 15 fF on D, with Q coupled to P and PD1 and NA coupled
+to NB. Removing Q's, PD1's or D's extracted capacitance alone gave 31, 26 and 23 deg at fast.
+Moving the nMOS on D, PD1, P and Q beside their risers, giving P the track nearest the row with
+an empty slot beside it, and keeping NA, NB and Q apart cut P to 16 fF, PD1 to 8 fF and D to
+9 fF; the pair loads MNA, MNB, MNA2 and MNB2 went from 1/1 um to 1.5/0.5 um so that the VIV-side
+input stays saturated at VIV 0.1 V, and MPQ2 from 3.98 to 3.95 um to cancel the kick on HOLD
+when the charger stops. The extracted block then gave 59.8, 64.4, 51.4, 61.2 and 54.2 deg at
+tt, slow, fast, sf and fs (pkd_loop), captured within 0.90 to 1.10 % (pkd_capture) and drooped
+0.28 mV at fast (droop), with DRC and LVS clean. A larger C_H or a narrower input pair bought
+margin but lost tracking. This version is not yet in the design: the channel benches (chan,
+read, cal, top, ripple) have not been run with it.
+
 Stale calibration constants
 ---------------------------
 
@@ -266,4 +280,29 @@ the step-up sensitivity by about 12 % but k by only 1 to 6 %, so the fit was not
 The die's fresh frequency (worst 9.6 % over the corners), the step-down sensitivity (9.4 %)
 and the ratio of the two steps (8.7 % with one corner left out) did no better. The cell-ground
 step of the plan has not been tried.
+
+Supply ripple through the bias
+------------------------------
+
+The ripple bench reads 13.1 mV at sf (quiet 109.78 MHz, rippled 108.95 to 111.36 MHz, 5 mV of
+shift 109.17 MHz). With the ripple applied only during the capture, HOLD - VZ at the window's
+start moved by -0.70 to +1.20 mV, which is most of the error. With kw_bias's supply kept quiet
+while everything else rippled, the error fell to about 1.6 mV, so kw_bias carries it: 20 mV on
+VDDM moves its core current by 1.56 % at 10 MHz (AC, sf), mostly through MN2's drain on the
+pMOS diode node, and ISNK passes that to VIV and VZ as about 1.2 mV. The peak detector holds
+VIV's top with the ripple in it, while VZ averages out in the window.
+
+Attempts on kw_bias at sf (ripple, extracted kw_ivs and kw_pkd):
+
+- An RC filter on all six output gates (rhigh, then rppd 120 kOhm with 1 pF): about 7 mV.
+  Filtering IWLT slowed the word-line ramp and moved the captured top.
+- The filter on every output but IWLT: 7.24 mV at sf, 1.31 mV at slow.
+- That filter with 60 kOhm, and a 0.6 pF cap_cmim from VDDB to the pMOS diode node: 4.45 mV at
+  sf, 1.47 mV at slow and 4.11 mV at fast (tt and fs not run). ISNK's ripple at 10 MHz fell to
+  0.09 %, with no added current, but the bias settles to 1 % in 767 ns at tt instead of 84 ns,
+  which is within the controller's 50-cycle settle but not the benches' 10-cycle one.
+
+The last version is not yet in the design: its margin is small at sf and fast, and chan, top
+and the other channel benches have not been run with it. Better rejection in the core itself
+(a cascode on MN2 with its own bias) and a cap from NC to VDDV in kw_vco are the next steps.
 
