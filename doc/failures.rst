@@ -306,3 +306,9 @@ The last version is not yet in the design: its margin is small at sf and fast, a
 and the other channel benches have not been run with it. Better rejection in the core itself
 (a cascode on MN2 with its own bias) and a cap from NC to VDDV in kw_vco are the next steps.
 
+In the clean-clone CI run of d2e80cf the ripple bench read 11.99 mV at tt, 15.36 mV at fast and
+13.08 mV at sf, and 666 mV at fs, where its 5 mV run moved f by only +0.011 MHz although both
+waveforms swing fully at about 144 MHz. The shift run of that bench has no check that the row
+flipped or that the shift was applied, so that figure is not a reading of the ripple; the
+bench's fault is not found yet.
+

@@ -45,7 +45,7 @@ reason.
 | read50 | <= 15 mV | 0.14 to 5.27 mV in all 24 logs; 11 runs voided at the flip | tt, 8 samples, -20/27/85 C | open | CI logs, new k |
 | read50_corners | <= 15 mV | 0.86 to 7.14 mV (worst slow -20 C); fast 27 C no figure; sf 27 C and slow 85 C voided | slow, fast, sf, fs at -20/27/85 C | open | CI logs, new k |
 | read5 (stretch) | <= 2 mV | 0.85 to 2.06 mV in all 8 logs; 3 runs voided | tt 27 C, 8 samples | printed | CI logs, new k |
-| ripple | < 5 mV | 12.1 mV at sf | sf | open | sim |
+| ripple | < 5 mV | 11.99 tt, 15.36 fast, 13.08 sf; slow no figure (operating point failed); fs 666 from a 5 mV run that did not move f | all | open | CI of d2e80cf |
 | header_drop | <= 10 mV | 0.95 mV | slow, 85 C | met | sim |
 | measure_current | <= 400 uA | 213.7 uA over the product's sequence (VDDA 51.6, VDDM 162.0; logic not counted) | tt | met | sim |
 | gated_leakage | <= 50 nA | 22.1 nA (kw_ivs 6.0, kw_pkd 6.5, kw_vco 5.7, kw_bias 2.2, IWLT 1.8) | fast, 85 C | met | sim |
@@ -76,7 +76,8 @@ The clean-clone `.ci/run` of 2bd407b took 91 minutes on 8 cores (5464 s), far ov
 SIGNOFF FAIL on the spec check. The part of its output on record does not name the row, but
 cal_fresh, which was not in `signoff/pending`, fails on that tree: its run at tt is voided at
 the flip (a rerun here stopped at the same time point), and k had moved 4.40 % from stale
-committed constants. The constants are regenerated and cal_fresh is listed.
+committed constants. The constants are regenerated and cal_fresh is listed. The clean-clone `.ci/run` of d2e80cf then exited 0 in about 96
+minutes: kalagewatch SIGNOFF OPEN, kw_ivs and kw_pkd SIGNOFF PASS.
 
 ## Levels
 
