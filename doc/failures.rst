@@ -218,8 +218,32 @@ is the next thing to try, on the whole run.
 Peak-detector loop margin lost in the layout
 --------------------------------------------
 
-The drawn kw_pkd has 13.6 deg of phase margin at fast and 37.2 deg at sf, at VIV 0.33 V with
-75 nA of charge current (pkd_loop, extracted), where its schematic had 46.3 deg at worst. The
-layout's capacitance on the current-mode output and the charger stack moves the second pole
-down at the smallest charge current. Not yet mended: the next step is to re-run pkd_loop on the
-extracted netlist while moving the standing current and the bleed, and to shorten those nets.
+The drawn kw_pkd had 13.6 deg of phase margin at fast and 37.2 deg at sf, at VIV 0.33 V with 75
+nA of charge current (pkd_loop, extracted), where its schematic had 46.0 deg at worst; tt
+(28.3), slow (42.2) and fs (14.3) missed too. At 75 nA the bottom of the P stack carries about
+40 nA, so P looks into a small gm through PD1, and the wiring on P (46 fF), PD1 (20 fF), D (15
+fF) and Q (28 fF, a third of it to P and PD1) put that pole pair near the 20 MHz crossover.
+Taking the extracted capacitance of Q, PD1 or D out of the netlist one at a time gave 31, 26 and
+23 deg at fast; on the rearranged layout, taking out P's gave 65 deg. The schematic's worst
+point, at VIV 0.1 V near the charger's limit, is a different matter: NA sits at 0.37 V there,
+MIV leaves saturation, and the VIV path's gain runs 2.7 times the HOLD path's, which the bench's
+closed-loop reading shows as lost margin.
+
+The fix: in layout/kw_pkd.tcl the sinks and cascodes on D, PD1, P and Q open the nMOS group
+beside the risers, MPOFF sits by the P stack, P's track lies next to the row with an empty slot
+beside it (its drops no longer cross the supply tracks) and its riser comes first, PD1 and D
+stay deep where no drop of HOLD crosses them, and NA, NB and Q keep apart. P now carries 16 fF,
+PD1 8 fF, D 9 fF. The pair loads MNA, MNB, MNA2 and MNB2 became 1.5/0.5 um (from 1/1 um), which
+lowers NA and NB and keeps MIV saturated at VIV 0.1 V. Drawn, D and PD1 still kick HOLD down at
+the stop, so MPQ2 is 1.25 % short (3.95 um, from 3.98 um), which cancels that with the bleed's
+offset. The extracted margins are 59.8 tt, 64.4 slow, 51.4 fast, 61.2 sf, 54.2 fs (schematic
+75.0, 78.1, 62.7, 69.6, 72.4). On the extracted block the capture error fell to 0.90 to 1.10 %
+(pkd_capture, from 1.25 to 1.34 %), the blk_pkd tracking error to 1.18 to 1.89 % at 120 mV (from
+1.56 to 2.07 %) and its held-fraction spread to 0.22 to 0.65 % (from 0.80 to 1.13 %), the
+overshoot on reset release to 1.2 to 5.5 mV (from 4.9 to 16.9 mV), and the droop to 0.28 mV at
+fast and 0.09 mV at fs (from 0.31 and 0.10). The schematic alone now holds nearer the top
+(capture 0.10 to 0.61 %, from 0.55 to 0.88 %), so its held-fraction spread rose to 0.12 to 0.92
+% (from 0.05 to 0.31 %) and its overshoot to 0.3 to 0.9 mV (from at most 0.27 mV; blk_pkd,
+schematic). Choices that were tried and left: a larger C_H or a narrower input pair gain margin
+but lose tracking; the pair's body on VDDG raised the overshoot at fast and the droop. The
+channel benches (chan, read, top, ripple, cal) have not been re-run with this kw_pkd.

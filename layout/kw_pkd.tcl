@@ -80,8 +80,13 @@ proc tap {channel net x} {
 # Supply tracks are 1 um wide and keep 0.5 um to their neighbours, clear of the
 # 0.24 um spacing that wide Metal3 needs. HOLD's tracks have only VSS and BUF beside
 # them, because a few fF to D or VIV move the held value by about 1 mV.
-set lower_nets {VSS HOLD BUF VDDM VDDX VDDG EN_N ENS ITAIL TAIL ILIM BT BNA RM PD_RST_N VM VC NA NB X1 X2 Q PD1 P D}
-set upper_nets {EN EN_N ITAIL ILIM VIV TAIL NA NB VC Q P VM PD_RST PD_RST_N BNA BUF HOLD}
+# P, the current-mode output, sets the loop's second pole at 75 nA of charge: its
+# track lies next to the row, so its drops are short and cross no supply track, with
+# an empty slot (GAPn: a place with no track) beside it in both channels, and its
+# riser comes first. PD1 and D stay deep, where no drop of HOLD crosses them, and Q
+# and NB keep away from PD1, P and NA.
+set lower_nets {P GAP1 VSS HOLD BUF VDDM VDDX VDDG PD1 GAP2 D EN_N Q X1 ENS NA ITAIL TAIL ILIM BT BNA RM PD_RST_N NB VM VC X2}
+set upper_nets {P GAP3 EN NA EN_N NB ITAIL ILIM VIV TAIL VC Q VM PD_RST PD_RST_N BNA BUF HOLD}
 set wide_nets {VSS VDDM VDDX VDDG}
 proc track_width {net} {
     global wide_nets
@@ -105,6 +110,9 @@ proc track_y {channel net} {
 
 # Devices by well, left to right: name, W, L, drain gate source. Multi-finger devices
 # are drawn as single-finger units in parallel.
+# MPQ2's units are 1.97 and 1.98 um, 3.95 um together on the 10 nm grid. The sinks and
+# cascodes on D, PD1, P and Q open the nMOS group, next to the risers, so those nets
+# stay short.
 set groups {
     VDDM {
         MENP 0.3 0.5 {EN_N EN VDDM}
@@ -146,10 +154,10 @@ set groups {
     }
     VDDG {
         MIRP 0.3 0.13 {PD_RST_N PD_RST VDDG}
-        MPOFF 0.3 0.13 {P PD_RST_N VDDG}
         MPQ 2 0.3 {Q Q VDDG}
-        MPQ2A 1.99 0.3 {P Q VDDG}
-        MPQ2B 1.99 0.3 {P Q VDDG}
+        MPQ2A 1.97 0.3 {P Q VDDG}
+        MPQ2B 1.98 0.3 {P Q VDDG}
+        MPOFF 0.3 0.13 {P PD_RST_N VDDG}
         MPD1 0.3 0.3 {PD1 P VDDG}
         MPD2 0.3 0.4 {P P PD1}
         MCH 0.45 0.3 {D P VDDG}
@@ -157,18 +165,18 @@ set groups {
     }
     RISERS {}
     VSS {
-        MNA 1 1 {NA NA VSS}
-        MNA2 1 1 {X1 NA VSS}
-        MNB2A 1 1 {X2 NB VSS}
-        MNB 1 1 {NB NB VSS}
-        MNB2B 1 1 {X2 NB VSS}
-        MNC1 1 0.5 {Q VC X1}
+        MDB 0.46 1.3 {D VM VSS}
+        MSP 0.3 1.3 {PD1 VM VSS}
         MNC2A 1 0.5 {P VC X2}
         MNC2B 1 0.5 {P VC X2}
+        MNC1 1 0.5 {Q VC X1}
+        MNA 1.5 0.5 {NA NA VSS}
+        MNA2 1.5 0.5 {X1 NA VSS}
+        MNB2A 1.5 0.5 {X2 NB VSS}
+        MNB 1.5 0.5 {NB NB VSS}
+        MNB2B 1.5 0.5 {X2 NB VSS}
         MNV1 0.5 1 {VC VC VM}
         MNV2 0.5 1 {VM VM VSS}
-        MSP 0.3 1.3 {PD1 VM VSS}
-        MDB 0.46 1.3 {D VM VSS}
         MENN 0.15 0.13 {EN_N EN ENS}
         MENN2 0.15 0.13 {ENS EN VSS}
         MIRN 0.15 0.13 {PD_RST_N PD_RST VSS}

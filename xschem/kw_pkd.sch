@@ -145,8 +145,8 @@ C {lab_pin.sym} 220 490 0 0 {name=l43 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 220 520 0 0 {name=l44 sig_type=std_logic lab=TAIL}
 T {HOLD side; its gate charge sets the kick when VIV falls} 140 575 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 520 0 0 {name=MNA
-l=1u
-w=1u
+l=0.5u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -155,10 +155,10 @@ C {lab_pin.sym} 640 490 0 0 {name=l45 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 600 520 0 1 {name=l46 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 640 550 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 520 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {pair loads} 560 575 0 0 0.2 0.2 {}
+T {pair loads, 1.5u/0.5u: NA low enough for MIV to stay saturated at VIV 0.1 V} 560 575 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MNB
-l=1u
-w=1u
+l=0.5u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -168,8 +168,8 @@ C {lab_pin.sym} 1020 520 0 1 {name=l50 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1060 550 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 520 0 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 520 0 0 {name=MNA2
-l=1u
-w=1u
+l=0.5u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -180,8 +180,8 @@ C {lab_pin.sym} 1480 550 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 520 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {VIV side copy into Q} 1400 575 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 520 0 0 {name=MNB2
-l=1u
-w=2u
+l=0.5u
+w=3u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -263,7 +263,7 @@ C {lab_pin.sym} 220 1040 0 0 {name=l84 sig_type=std_logic lab=VDDG}
 T {same current density as MPD1, so Q sits at P's level} 140 1095 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 1040 0 0 {name=MPQ2
 l=0.3u
-w=3.98u
+w=3.95u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -272,7 +272,7 @@ C {lab_pin.sym} 640 1070 0 0 {name=l85 sig_type=std_logic lab=P}
 C {lab_pin.sym} 600 1040 0 1 {name=l86 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 640 1010 0 0 {name=l87 sig_type=std_logic lab=VDDG}
 C {lab_pin.sym} 640 1040 0 0 {name=l88 sig_type=std_logic lab=VDDG}
-T {sources 2x the VIV side into P, 0.5 % short to cancel the bleed's offset} 560 1095 0 0 0.2 0.2 {}
+T {sources 2x the VIV side into P, 1.25 % short: cancels the bleed's offset and, drawn, the kick of D and PD1 onto HOLD at the stop} 560 1095 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1040 0 0 {name=MPD1
 l=0.3u
 w=0.3u

@@ -49,24 +49,24 @@ reason.
 | gated_leakage | <= 50 nA | 22.1 nA (kw_ivs 6.0, kw_pkd 6.5, kw_vco 5.7, kw_bias 2.2, IWLT 1.8) | fast, 85 C | met | sim |
 | function_typical | >= 0.05 %/mV | 0.140 %/mV (fresh 43, aged 40 in a 16-cycle window) | tt | met | sim |
 | function_corners | 0 failures | 0 at every corner (fresh 21 to 61, delta -3 or -4; P, ~P and P read back) | all | met | sim |
-| peak_loop_stability | >= 45 deg | 13.6 fast, 37.2 sf, at VIV 0.33 V and 75 nA of charge | fast, sf | open | sim |
+| peak_loop_stability | >= 45 deg | 59.8 tt, 64.4 slow, 51.4 fast, 61.2 sf, 54.2 fs, each worst at 75 nA of charge | all | met | sim |
 | bias_startup | >= 1 uA | 1.93 tt, 1.25 slow, 2.75 fast (schematic kw_pkd of the time) | tt, slow, fast | met | sim |
-| pkd_droop (own) | <= 1 mV | 0.31 fast, 0.10 fs | fast, fs at 85 C | met | sim |
+| pkd_droop (own) | <= 1 mV | 0.28 fast, 0.09 fs | fast, fs at 85 C | met | sim |
 | cal_fresh (own) | <= 2 % | k = 0.660, supply correction 1.103 at 1.08 V and 0.719 at 1.32 V | tt | met | sim (make calibrate) |
 | logic_reset | 0 unknown | 0 | - | met | sim |
 | flow_setup / flow_hold / flow_violations | >= 0 / >= 0 / 0 | 0.314 ns / 0.123 ns / 0 | slow and fast libraries | met | sim |
 | kw_ivs (kw_ivs.toml) | DRC, LVS, 1.70 <= G <= 1.78 | 0 errors, match, G 1.732 to 1.745 | tt, slow, fast | met | sim |
-| kw_pkd (kw_pkd.toml) | DRC, LVS, capture within 3 % | 0 errors, match, 1.25 to 1.34 % | tt, slow, fast | met | sim |
+| kw_pkd (kw_pkd.toml) | DRC, LVS, capture within 3 % | 0 errors, match, 0.90 to 1.10 % | tt, slow, fast | met | sim |
 | model_agreement, logic_bench | | not built | | open | |
 
-The channel itself reads the row: over 0 to 100 mV the counted frequency falls 15.6 % at tt
-and 22 % at slow, monotonic in every 10 mV step at every corner. What stays open is mostly
-numerical and calibration work: gear integration stopped at the cells' flip in 13 of the 36 read
-runs and in one of the 55 chan transients, which voids those runs; a single typical k cannot
-serve the nMOS-fast corner at 85 C; and the drawn peak detector's loop loses its margin at the
-smallest charge current. The whole circuit's fresh count at tt (43 in 16 cycles) agrees with
-chan's f(0) (138.2 MHz, 44.2 counts) within the count's quantisation and the window's first
-synchronised edge.
+The channel itself reads the row: over 0 to 100 mV the counted frequency falls 15.6 % at tt and
+22 % at slow, monotonic in every 10 mV step at every corner. What stays open is mostly numerical
+and calibration work: gear integration stopped at the cells' flip in 13 of the 36 read runs and
+in one of the 55 chan transients, which voids those runs; a single typical k cannot serve the
+nMOS-fast corner at 85 C. The channel and whole-circuit rows were run with kw_pkd as drawn
+before its loop margin was mended (doc/failures.rst). The whole circuit's fresh count at tt (43
+in 16 cycles) agrees with chan's f(0) (138.2 MHz, 44.2 counts) within the count's quantisation
+and the window's first synchronised edge.
 
 The sign-off run of `signoff/kalagewatch.toml` took 47 minutes for chan and read alone on 8
 cores (pre run); the whole `.ci/run` is estimated at 90 to 110 minutes from its progress, far over
