@@ -1,4 +1,4 @@
-* kalagewatch supply ripple on VDDM against a 5 mV shift
+* kalagewatch supply ripple on VDDM against the frequency change of a 5 mV shift
 .include $ROOT/benches/kw_chan_top.spice
 
 * ripple on the monitor supply; f is taken over two ripple periods of the window
@@ -36,12 +36,14 @@ foreach phase 0 90 180 270
   destroy all
 end
 
-* quiet supply, 5 mV shift
+* quiet supply, 20 mV shift: the frequency change of 5 mV is taken as a quarter of it, because
+* the held value scatters by about 1 mV from one shift to the next (chan at fs: 10 mV steps of
+* HOLD from 1.0 to 4.0 mV), so a single 5 mV run can read no change at all
 alter @vripple[sin] = [ 0 0 $&ripple_freq_cs 0 0 0 ]
-set shift = 5
+set shift = 20
 .include $ROOT/benches/kw_age.ctl
 tran 1n $t_stop 0 1n
-wrdata shift5.txt v(vco_out)
+wrdata shift20.txt v(vco_out)
 echo "t_win_s = $&t_win_cs"
 echo "ripple_runs = 6"
 .endc

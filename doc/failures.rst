@@ -237,6 +237,39 @@ Every change that alters the step sequence moves the stops to other runs, and f(
 keep their settings. Finding the device that returns NaN (by the node voltages at the last
 accepted time point) is the next step.
 
+Further attempts, on copies of the 16 runs voided in the clean-clone CI run of d2e80cf (ngspice
+alone, signoff's start-up file, one thread each):
+
+- KLU on all 16: 9 of the 13 read copies, the chan copy (fast) and the ripple copy (slow) went
+  through; 4 read copies (tt: -20 C sample 5, 27 C sample 5, 85 C samples 3 and 5) still stopped
+  at the flip (1.20 to 1.24 us), and the cal copy stopped at 20.1 ns, at the end of the first
+  write's WE edge, which the default solver passes. KLU moves the stops, as the other settings
+  do, and was not adopted.
+- The kit's PSP 103 and R3 Verilog-A sources compiled here with OpenVAF, with a NaN check on
+  every current, charge and their derivatives: the cut deck that stops at 1.23247 us with the
+  kit's compiled models ran through with these, so the build is not bit-equal to the kit's and
+  cannot point at the device. Its conditional warnings also fired on iterates outside their
+  condition, so they could not be used as a filter.
+- A DC sweep of one rsil segment of kw_ivs (0.5 x 72.78 um) over -0.2 to 1.4 V in 2 uV steps,
+  with 0, 1 nV, 1 uV, 1 mV and 0.1 V across it: no NaN and no failed point, so the resistor's
+  static part is not the cause on that path.
+
+Why no smaller step recovers, as far as the parts of the public ngspice source read here go (the
+OSDI load routine, and the transient loop's branch for a step that does not converge): the OSDI
+models are evaluated at the vector of the previous Newton iterate, and that branch cuts the step
+by eight and retries with no restore of the vector, so the retry starts from the failed
+attempt's last iterate, where ngspice's built-in devices predict from their stored states. The
+kit's Verilog-A sources of PSP 103 and R3 contain no voltage limiting. So a single Newton
+attempt that diverges to an overflow leaves NaN behind, and every retry, down to a 1e-21 s step,
+starts from it. In the cut deck that stops at 1.23247 us (read, tt, 27 C, sample 4), cell 8 is
+at the onset of its flip at the last accepted points (q 0.139 to 0.154 V, qb 0.773 to 0.743 V
+over steps of 0.20 and 0.39 ns), so a 0.39 ns step into a regenerative flip is the likely
+divergent attempt. Any change to the step sequence moves the stop to another run, which fits
+this. The remedies that follow from it (a shorter largest step over the cells' flip, or the
+storage nodes' wiring capacitance in the row's cell) have not been run: either changes every
+trajectory, so each needs whole benches, and by the point counts of these runs a 0.1 ns largest
+step over the write would about double the channel benches' time.
+
 Peak-detector loop margin lost in the layout
 --------------------------------------------
 
@@ -321,4 +354,11 @@ In the clean-clone CI run of d2e80cf the ripple bench read 11.99 mV at tt, 15.36
 waveforms swing fully at about 144 MHz. The shift run of that bench has no check that the row
 flipped or that the shift was applied, so that figure is not a reading of the ripple; the
 bench's fault is not found yet.
+
+The cause is the capture's scatter, not the shift run: chan at fs (85 C, 1.32 V) holds HOLD
+2.9, 1.9, 2.2, 1.0 and 4.0 mV lower for each further 10 mV of shift, so the held value scatters
+by about 1 mV from one shift to the next, and at fs the 5 mV run landed on a held value 0.01 MHz
+from the quiet one (the first edges in the window of the two runs agree within 0.5 ps). The
+bench now ages its reference run by 20 mV and takes a quarter of that change as the change of
+5 mV, which the limit is compared with.
 

@@ -13,7 +13,8 @@ import kwmeas  # noqa: E402
 
 # Two ripple periods, so the supply's push on the ring averages out
 SPAN_S = 200e-9
-SHIFT_MV = 5.0
+# The reference run is aged by 20 mV; its change per mV, times 5 mV, is the limit's yardstick
+SHIFT_MV = 20.0
 PHASES = (0, 90, 180, 270)
 
 
@@ -42,11 +43,12 @@ def main():
     threshold = 0.5 * vdd
     quiet = frequency(folder, "quiet.txt", threshold, start)
     rippled = [frequency(folder, f"ripple{phase}.txt", threshold, start) for phase in PHASES]
-    shifted = frequency(folder, "shift5.txt", threshold, start)
+    shifted = frequency(folder, "shift20.txt", threshold, start)
     print(f"f_quiet_mhz = {quiet / 1e6:.5f}")
     for phase, f in zip(PHASES, rippled):
         print(f"f_ripple{phase}_mhz = {f / 1e6:.5f}")
-    print(f"f_shift5_mhz = {shifted / 1e6:.5f}")
+    print(f"f_shift20_mhz = {shifted / 1e6:.5f}")
+    print(f"f_per_5mv_mhz = {abs(shifted - quiet) / SHIFT_MV * 5.0 / 1e6:.5f}")
     print(f"equiv_mv = {ripple_equivalent_mv(quiet, rippled, shifted):.4f}")
 
 
