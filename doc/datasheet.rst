@@ -54,7 +54,9 @@ between the committed points at 1.08 and 1.32 V. ``k`` and ``r`` are written by
 The factor k changes with process, because the array-supply step also moves the unaged
 opposite pull-up, the driven bit line and the access device. The first three runs of the cal
 bench at each corner's process, at 27 C with both supplies at 1.20 V (``signoff sim`` of cal,
-extracted kw_ivs and kw_pkd), give:
+extracted kw_ivs and kw_pkd), give the table below. It was measured with kw_pkd as drawn before
+its loop-margin repair and has not been rerun since; on the repaired chain the tt column is
+0.1497 %/mV, 0.2270 %/mV and k = 0.659 (``make calibrate``, cal at tt, 73bb045).
 
 .. list-table::
    :header-rows: 1
@@ -84,8 +86,8 @@ extracted kw_ivs and kw_pkd), give:
      - 0.617
      - 0.701
 
-The committed k is the typical one, so a die at the sf corner reads 10.4 % low and one at the
-ff corner 4.9 % high. The spread is larger than the plan's 5 %. A k fitted over the five corners
+The committed k is the typical one, so on that chain a die at the sf corner read 10.4 % low and
+one at the ff corner 4.9 % high. The spread is larger than the plan's 5 %. A k fitted over the five corners
 on the die's own sensitivity to a 30 mV step up of VDDA held the corners within 4.3 % but missed
 tt mismatch samples by up to 19 %, so the single typical k is kept; the read bench judges the
 result at every corner.

@@ -204,6 +204,11 @@ from the first shift's write, so the test write did nothing and f fell from 67.1
 (chan, slow). A 1 Tohm shunt on every node lets the operating point converge, so the .ic lines
 hold, and every run now checks that the test write flipped the row.
 
+The whole-circuit bench (top) had not taken the shunt. With the repaired kw_pkd its aged run at
+slow (-20 C, 50 mV) failed the operating point in gmin stepping, source stepping and the
+transient fallback ('timestep too small' at the initial time point), so the run gave no count
+(top, slow, run before CI of 73bb045). Its deck now carries the same 1 Tohm shunt.
+
 Runs voided at the cells' flip
 ------------------------------
 
@@ -212,7 +217,9 @@ stopped with 'timestep too small' on VCO_OUT at the cells' flip, at about 1.0 us
 corner and 1.2 us at tt. The measurement reruns such a transient with a 0.5 ns step
 and mostly finishes, but signoff voids a run with any ngspice error, so those rows have no
 figure there. The clean-clone CI run voided the same runs (its read5 note names the same three
-27 C samples), so the voids repeat on the same inputs.
+27 C samples), so the voids repeat on the same inputs. With the repaired kw_pkd merged (73bb045)
+the stops moved: chan at sf (60 mV, 1.26 us), read at tt -20 C sample 3 and at sf 27 C
+(1.28 us), in the runs before CI; chan at fast and the cal run at tt now finish.
 
 The stop is not slow convergence. With ngspice's debug output the Newton solution holds NaN
 at every node from the failing time point on, and VCO_OUT is only the first node checked. A

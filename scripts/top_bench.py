@@ -97,6 +97,10 @@ aout [{' '.join('l_' + n for n in digital_out)}] [{' '.join('b_' + n for n in di
 
 .options method=gear reltol=1e-4
 
+* As in the channel's decks: the aged run's operating point at slow, -20 C failed in gmin and
+* source stepping and in the transient fallback; 1 Tohm on every node lets it converge.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 save v(vco_out) v(xtop.xmon.hold) v(xtop.xmon.vz) v(test) v(en) v(run)

@@ -29,55 +29,50 @@ array supply, and a shift is read as `-(delta / fresh) / (k x S_V x r(VDDA))`; t
 ## Results
 
 Every figure below is from a simulation with kw_ivs and kw_pkd as extracted from their layouts
-and the other blocks as schematics with estimated wire loads, except where the row says
-schematic. The last column names the run. "CI" is the sign-off run inside `.ci/run` on a clean
-clone of the committed tree (2bd407b, with an empty HOME); "pre" is `signoff run signoff/kalagewatch.toml` of e154663,
-stopped after chan and read to leave time for CI; "CI logs, new k" is scripts/post_read.py run
-again on the read logs of the clean-clone run with the regenerated `cal/kcal.inc` (the
-simulations do not read it); "sim" is a `signoff sim` of that bench alone at the corners shown,
-on the same design. Rows marked open are in `signoff/pending` with their
-reason.
+and the other blocks as schematics with estimated wire loads. The last column names the run.
+"pre" is a `signoff sim` of that bench, at the row's corners, on 73bb045 (the repaired kw_pkd
+merged, the constants regenerated) with top's shunt added, before CI; read at tt was stopped
+after eight of its 24 runs and ripple was left to CI, to leave time for it. "CI of d2e80cf" is
+the sign-off run inside the clean-clone `.ci/run` of d2e80cf, on the chain before the peak
+detector's repair. Rows marked open are in `signoff/pending` with their reason.
 
 | Row | Limit | Result | Corners | Status | Run |
 |---|---|---|---|---|---|
-| shift20 | >= 1 % | 3.24 tt, 5.06 slow, 3.23 sf, 3.11 fs; 2.81 fast from a run voided by a 'timestep too small' | all | open | pre |
-| monotonic | >= 0 % | smallest step 1.12 tt, 1.64 slow, 1.31 sf, 0.65 fs; 0.44 fast from the voided run | all | open | pre |
-| read50 | <= 15 mV | 0.14 to 5.27 mV in all 24 logs; 11 runs voided at the flip | tt, 8 samples, -20/27/85 C | open | CI logs, new k |
-| read50_corners | <= 15 mV | 0.86 to 7.14 mV (worst slow -20 C); fast 27 C no figure; sf 27 C and slow 85 C voided | slow, fast, sf, fs at -20/27/85 C | open | CI logs, new k |
-| read5 (stretch) | <= 2 mV | 0.85 to 2.06 mV in all 8 logs; 3 runs voided | tt 27 C, 8 samples | printed | CI logs, new k |
-| ripple | < 5 mV | 11.99 tt, 15.36 fast, 13.08 sf; slow no figure (operating point failed); fs 666 from a 5 mV run that did not move f | all | open | CI of d2e80cf |
-| header_drop | <= 10 mV | 0.95 mV | slow, 85 C | met | sim |
-| measure_current | <= 400 uA | 213.7 uA over the product's sequence (VDDA 51.6, VDDM 162.0; logic not counted) | tt | met | sim |
-| gated_leakage | <= 50 nA | 22.1 nA (kw_ivs 6.0, kw_pkd 6.5, kw_vco 5.7, kw_bias 2.2, IWLT 1.8) | fast, 85 C | met | sim |
-| function_typical | >= 0.05 %/mV | 0.140 %/mV (fresh 43, aged 40 in a 16-cycle window) | tt | met | sim |
-| function_corners | 0 failures | 0 at every corner (fresh 21 to 61, delta -3 or -4; P, ~P and P read back) | all | met | sim |
-| peak_loop_stability | >= 45 deg | 59.8 tt, 64.4 slow, 51.4 fast, 61.2 sf, 54.2 fs, each worst at 75 nA of charge | all | met | sim |
-| bias_startup | >= 1 uA | 1.92 tt, 1.25 slow, 2.75 fast, 1.65 sf, 2.18 fs | all | met | sim |
-| pkd_droop (own) | <= 1 mV | 0.28 fast, 0.09 fs | fast, fs at 85 C | met | sim |
-| cal_fresh (own) | <= 2 % | k = 0.689, supply correction 1.137 at 1.08 V and 0.892 at 1.32 V, from a run voided at the flip | tt | open | sim (calibrate.py --reuse) |
+| shift20 | >= 1 % | 2.88 tt, 4.12 slow, 2.66 fast, 3.29 fs; 3.24 sf from a run voided by a 'timestep too small' | all | open | pre |
+| monotonic | >= 0 % | smallest step 1.30 tt, 1.83 slow, 0.91 fast, 0.48 fs; 1.29 sf from the voided run | all | open | pre |
+| read50 | <= 15 mV | 0.89 to 6.71 mV in the six measured -20 C runs; -20 C sample 3 voided at the flip | tt, 8 samples, -20/27/85 C | open | pre (8 of 24 runs) |
+| read50_corners | <= 15 mV | 0.05 to 7.77 mV in eleven runs (worst sf -20 C); sf 27 C voided at the flip | slow, fast, sf, fs at -20/27/85 C | open | pre |
+| read5 (stretch) | <= 2 mV | not measured at tt (its 27 C runs were stopped); 0.85 slow, 3.10 fast, 1.54 fs at 27 C from the corner runs | tt 27 C, 8 samples | printed | pre |
+| ripple | < 5 mV | 11.99 tt, 15.36 fast, 13.08 sf on the chain before the repair; the 20 mV reference is new | all | open | CI of d2e80cf |
+| header_drop | <= 10 mV | 0.95 mV | slow, 85 C | met | pre |
+| measure_current | <= 400 uA | 213.3 uA over the product's sequence (logic not counted) | tt | met | pre |
+| gated_leakage | <= 50 nA | 22.2 nA | fast, 85 C | met | pre |
+| function_typical | >= 0.05 %/mV | 0.140 %/mV (fresh 43, aged 40 in a 16-cycle window) | tt | met | pre |
+| function_corners | 0 failures | 0 at every corner (fresh 21 to 61, delta -2 to -4; P, ~P and P read back) | all | met | pre |
+| peak_loop_stability | >= 45 deg | 59.8 tt, 64.4 slow, 51.4 fast, 61.2 sf, 54.2 fs, each at 75 nA of charge | all | met | pre |
+| bias_startup | >= 1 uA | 1.25 to 2.75 uA (worst slow) | all | met | pre |
+| pkd_droop (own) | <= 1 mV | 0.28 fast, 0.09 fs | fast, fs at 85 C | met | pre |
+| cal_fresh (own) | <= 2 % | k = 0.659 regenerated from the cal run at tt (moved 4.27 % from 0.689 before), supply correction 1.242 at 1.08 V and 0.917 at 1.32 V | tt | met | make calibrate |
 | logic_reset | 0 unknown | 0 | - | met | sim |
 | flow_setup / flow_hold / flow_violations | >= 0 / >= 0 / 0 | 0.331 ns / 0.114 ns / 0 | slow and fast libraries | met | sim |
-| kw_ivs (kw_ivs.toml) | DRC, LVS, 1.70 <= G <= 1.78 | 0 errors, match, G 1.732 to 1.745 | tt, slow, fast | met | sim |
-| kw_pkd (kw_pkd.toml) | DRC, LVS, capture within 3 % | 0 errors, match, 0.90 to 1.10 % | tt, slow, fast | met | sim |
+| kw_ivs (kw_ivs.toml) | DRC, LVS, 1.70 <= G <= 1.78 | 0 errors, match, G 1.732 to 1.745 | tt, slow, fast | met | CI of d2e80cf |
+| kw_pkd (kw_pkd.toml) | DRC, LVS, capture within 3 % | 0 errors, match, 0.90 to 1.10 % | tt, slow, fast | met | signoff run of 13b8857 |
 | model_agreement, logic_bench | | not built | | open | |
 
-The channel itself reads the row: over 0 to 100 mV the counted frequency falls 15.6 % at tt
-and 22 % at slow, monotonic in every 10 mV step at every corner. What stays open is mostly
-numerical: at the cells' flip a device evaluation returns NaN in some transients, ngspice stops
-with 'timestep too small', and signoff voids the run. That happens in 11 of the 24 read runs at
-tt, three of the twelve at the other corners, one of the 55 chan transients (fast) and the cal
-run at tt, whose logs, reruns included, all meet their limits. A single typical k leaves sf
-10.4 % low, and the drawn peak detector's loop loses its margin at the smallest charge current.
-The whole circuit's fresh count at tt (43 in 16 cycles) agrees with chan's f(0) (138.2 MHz,
-44.2 counts) within the count's quantisation and the window's first synchronised edge.
+The channel itself reads the row: over 0 to 100 mV the counted frequency falls 15.9 % at tt
+and 16.1 % at sf, monotonic in every 10 mV step at every corner. What stays open is mostly
+numerical: at the onset of a cell's flip a Newton attempt overflows, and because ngspice's OSDI
+models are evaluated at the last iterate, every smaller retry starts from the NaN it left;
+ngspice stops with 'timestep too small' and signoff voids the run, although the bench's rerun
+with a 0.5 ns step finishes (doc/failures.rst, "Runs voided at the cells' flip"). Which runs
+stop changes with any change to the circuit or the settings: on 73bb045 chan at sf, read at tt
+-20 C sample 3 and at sf 27 C. The ripple through kw_bias is the other open row. The whole
+circuit's fresh count at tt (43 in 16 cycles) agrees with chan's f(0) (138.2 MHz, 44.2 counts)
+within the count's quantisation and the window's first synchronised edge.
 
-The clean-clone `.ci/run` of 2bd407b took 91 minutes on 8 cores (5464 s), far over the
-30-minute aim, with read's 36 runs of four or five transients the largest part. It ended in
-SIGNOFF FAIL on the spec check. The part of its output on record does not name the row, but
-cal_fresh, which was not in `signoff/pending`, fails on that tree: its run at tt is voided at
-the flip (a rerun here stopped at the same time point), and k had moved 4.40 % from stale
-committed constants. The constants are regenerated and cal_fresh is listed. The clean-clone `.ci/run` of d2e80cf then exited 0 in about 96
-minutes: kalagewatch SIGNOFF OPEN, kw_ivs and kw_pkd SIGNOFF PASS.
+The clean-clone `.ci/run` of d2e80cf exited 0 in about 96 minutes on 8 cores, far over the
+30-minute aim, with read's 36 runs of four or five transients the largest part: kalagewatch
+SIGNOFF OPEN, kw_ivs and kw_pkd SIGNOFF PASS.
 
 ## Levels
 
