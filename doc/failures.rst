@@ -369,3 +369,15 @@ from the quiet one (the first edges in the window of the two runs agree within 0
 bench now ages its reference run by 20 mV and takes a quarter of that change as the change of
 5 mV, which the limit is compared with.
 
+
+One mismatch sample reads 50 mV as 72.5 mV
+------------------------------------------
+
+In the clean-clone CI run of 6e12f07, tt 27 C sample 6 read a 50 mV shift as 72.5 mV (read50's
+limit is 15 mV). Its 50 mV run moved V(RS) by 10.4 % and f by 10.8 %, where the other 27 C
+samples moved 8.4 to 9.4 % and 7.0 to 10.1 %, while its supply step gave a middling sensitivity
+(0.149 %/mV; the others 0.130 to 0.184). Its held fraction was 1.05 in every run of the deck, so
+the peak detector held the same share of the top throughout. The same sample at -20 C and 85 C
+read within 1.53 and 4.54 mV. Whether the 16 cells' flip order, and so the cell that sets the
+top, changes between the fresh and the aged run of that die has not been looked at; the cause
+is not found and nothing is mended.

@@ -30,20 +30,20 @@ array supply, and a shift is read as `-(delta / fresh) / (k x S_V x r(VDDA))`; t
 
 Every figure below is from a simulation with kw_ivs and kw_pkd as extracted from their layouts
 and the other blocks as schematics with estimated wire loads. The last column names the run.
-"pre" is a `signoff sim` of that bench, at the row's corners, on 73bb045 (the repaired kw_pkd
-merged, the constants regenerated) with top's shunt added, before CI; read at tt was stopped
-after eight of its 24 runs and ripple was left to CI, to leave time for it. "CI of d2e80cf" is
-the sign-off run inside the clean-clone `.ci/run` of d2e80cf, on the chain before the peak
+"CI of 6e12f07" is the sign-off run inside the clean-clone `.ci/run` of 6e12f07 with an empty
+HOME; "pre" is a `signoff sim` of that bench, at the row's corners, on the same design before
+CI (73bb045 with top's shunt; read at tt was stopped after eight of its 24 runs), and CI gave
+the same figures where both ran. "CI of d2e80cf" is the clean-clone run before the peak
 detector's repair. Rows marked open are in `signoff/pending` with their reason.
 
 | Row | Limit | Result | Corners | Status | Run |
 |---|---|---|---|---|---|
 | shift20 | >= 1 % | 2.88 tt, 4.12 slow, 2.66 fast, 3.29 fs; 3.24 sf from a run voided by a 'timestep too small' | all | open | pre |
 | monotonic | >= 0 % | smallest step 1.30 tt, 1.83 slow, 0.91 fast, 0.48 fs; 1.29 sf from the voided run | all | open | pre |
-| read50 | <= 15 mV | 0.89 to 6.71 mV in the six measured -20 C runs; -20 C sample 3 voided at the flip | tt, 8 samples, -20/27/85 C | open | pre (8 of 24 runs) |
-| read50_corners | <= 15 mV | 0.05 to 7.77 mV in eleven runs (worst sf -20 C); sf 27 C voided at the flip | slow, fast, sf, fs at -20/27/85 C | open | pre |
-| read5 (stretch) | <= 2 mV | not measured at tt (its 27 C runs were stopped); 0.85 slow, 3.10 fast, 1.54 fs at 27 C from the corner runs | tt 27 C, 8 samples | printed | pre |
-| ripple | < 5 mV | 11.99 tt, 15.36 fast, 13.08 sf on the chain before the repair; the 20 mV reference is new | all | open | CI of d2e80cf |
+| read50 | <= 15 mV | missed: 22.5 mV at 27 C sample 6; the other 20 measured runs 0.25 to 7.67 mV; sample 3 voided at the flip at -20, 27 and 85 C | tt, 8 samples, -20/27/85 C | open | CI of 6e12f07 |
+| read50_corners | <= 15 mV | 0.05 to 7.77 mV in eleven runs (worst sf -20 C); sf 27 C voided at the flip | slow, fast, sf, fs at -20/27/85 C | open | pre, CI of 6e12f07 |
+| read5 (stretch) | <= 2 mV | 0.29 to 2.08 mV in seven samples (sample 3 voided) | tt 27 C, 8 samples | printed | CI of 6e12f07 |
+| ripple | < 5 mV | 4.50 tt, 7.69 slow, 9.92 fast, 6.63 sf, 6.10 fs, against a quarter of a 20 mV run's change | all | open | CI of 6e12f07 |
 | header_drop | <= 10 mV | 0.95 mV | slow, 85 C | met | pre |
 | measure_current | <= 400 uA | 213.3 uA over the product's sequence (logic not counted) | tt | met | pre |
 | gated_leakage | <= 50 nA | 22.2 nA | fast, 85 C | met | pre |
@@ -59,36 +59,43 @@ detector's repair. Rows marked open are in `signoff/pending` with their reason.
 | kw_pkd (kw_pkd.toml) | DRC, LVS, capture within 3 % | 0 errors, match, 0.90 to 1.10 % | tt, slow, fast | met | signoff run of 13b8857 |
 | model_agreement, logic_bench | | not built | | open | |
 
-The channel itself reads the row: over 0 to 100 mV the counted frequency falls 15.9 % at tt
-and 16.1 % at sf, monotonic in every 10 mV step at every corner. What stays open is mostly
+The channel itself reads the row: over 0 to 100 mV the counted frequency falls 15.9 % at tt and
+16.1 % at sf, monotonic in every 10 mV step at every corner. What stays open is mostly
 numerical: at the onset of a cell's flip a Newton attempt overflows, and because ngspice's OSDI
 models are evaluated at the last iterate, every smaller retry starts from the NaN it left;
 ngspice stops with 'timestep too small' and signoff voids the run, although the bench's rerun
 with a 0.5 ns step finishes (doc/failures.rst, "Runs voided at the cells' flip"). Which runs
-stop changes with any change to the circuit or the settings: on 73bb045 chan at sf, read at tt
--20 C sample 3 and at sf 27 C. The ripple through kw_bias is the other open row. The whole
-circuit's fresh count at tt (43 in 16 cycles) agrees with chan's f(0) (138.2 MHz, 44.2 counts)
-within the count's quantisation and the window's first synchronised edge.
+stop changes with any change to the circuit or the settings: on 6e12f07 chan at sf, read at tt
+sample 3 (-20, 27 and 85 C) and at sf 27 C. The ripple through kw_bias (met at tt only) and one
+mismatch sample that reads 50 mV as 72.5 mV at 27 C are the other open rows. The whole circuit's
+fresh count at tt (43 in 16 cycles) agrees with chan's f(0) (138.2 MHz, 44.2 counts) within the
+count's quantisation and the window's first synchronised edge.
 
-The clean-clone `.ci/run` of d2e80cf exited 0 in about 96 minutes on 8 cores, far over the
-30-minute aim, with read's 36 runs of four or five transients the largest part: kalagewatch
-SIGNOFF OPEN, kw_ivs and kw_pkd SIGNOFF PASS.
+The clean-clone `.ci/run` of 6e12f07 (empty HOME, CI=true) exited 0 in 87 minutes on 8 cores
+(the sign-off's spec group 5086 s), far over the 30-minute aim, with read's 36 runs of four or
+five transients the largest part: kalagewatch SIGNOFF OPEN (13 of 20 spec items passed, every
+failure on the pending list, both planted faults caught), kw_ivs and kw_pkd SIGNOFF PASS. Its
+notes say that chan at slow, read at slow -20 C and ripple at slow reached their operating point
+only through ngspice's transient fallback; chan's and read's runs check that the test write
+flipped the row, and it did in every transient of those two; the ripple bench has no such check.
 
 ## Levels
 
-The whole channel at 0 mV of aging (chan, pre run, extracted kw_ivs and kw_pkd):
+The whole channel at 0 mV of aging (chan, CI of 6e12f07, extracted kw_ivs and kw_pkd; sf from
+the log of its run voided at 60 mV):
 
 | Quantity | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| V(RS) at the top, mV | 72.2 | 38.8 | 114.7 | 50.7 | 95.8 |
-| VIV - VZ at the top, mV | 127.4 | 67.6 | 196.2 | 87.3 | 167.9 |
-| HOLD - VZ, mV | 124.8 | 66.1 | 191.9 | 84.5 | 164.9 |
-| held fraction (HOLD - VZ)/(VIV - VZ) | 0.980 | 0.977 | 0.978 | 0.968 | 0.982 |
-| its spread over 0 to 100 mV, % | 0.89 | 2.26 | 1.88 | 1.46 | 1.64 |
-| f at 0 / 100 mV, MHz | 138.2 / 116.7 | 67.3 / 52.4 | 200.1 / 172.5 | 109.8 / 92.4 | 143.6 / 121.0 |
+| V(RS) at the top, mV | 72.2 | 38.8 | 114.8 | 50.7 | 95.9 |
+| VIV - VZ at the top, mV | 127.0 | 67.7 | 196.2 | 87.1 | 168.1 |
+| HOLD - VZ, mV | 124.8 | 65.4 | 191.5 | 84.6 | 164.5 |
+| held fraction (HOLD - VZ)/(VIV - VZ) | 0.983 | 0.967 | 0.976 | 0.971 | 0.979 |
+| its spread over 0 to 100 mV, % | 1.09 | 0.85 | 0.77 | 1.21 | 1.33 |
+| f at 0 / 100 mV, MHz | 138.2 / 116.3 | 66.8 / 52.7 | 199.6 / 172.3 | 109.9 / 92.2 | 143.1 / 121.1 |
 | bias core current, uA | 4.68 | 3.51 | 6.14 | 4.35 | 4.99 |
 
-The row current tops 0.47 us (fast) to 1.06 us (slow) after the test write starts. The levels
+The row current topped 0.47 us (fast) to 1.06 us (slow) after the test write started, on the
+chain before the peak detector's repair (not re-measured since). The levels
 of the blocks at the crossings of process, supply and temperature are in `doc/crossings.rst`.
 
 ## Blocks
