@@ -41,9 +41,10 @@ end
 * HOLD from 1.0 to 4.0 mV), so a single 5 mV run can read no change at all
 alter @vripple[sin] = [ 0 0 $&ripple_freq_cs 0 0 0 ]
 set shift = 20
+echo "ripple_shift_mv = $shift"
 .include $ROOT/benches/kw_age.ctl
 tran 1n $t_stop 0 1n
-wrdata shift20.txt v(vco_out)
+wrdata shifted.txt v(vco_out)
 echo "t_win_s = $&t_win_cs"
 echo "ripple_runs = 6"
 .endc

@@ -13,8 +13,8 @@ import kwmeas  # noqa: E402
 
 # Two ripple periods, so the supply's push on the ring averages out
 SPAN_S = 200e-9
-# The reference run is aged by 20 mV; its change per mV, times 5 mV, is the limit's yardstick
-SHIFT_MV = 20.0
+# The limit compares the ripple with the frequency change of this shift
+LIMIT_SHIFT_MV = 5.0
 PHASES = (0, 90, 180, 270)
 
 
@@ -28,7 +28,7 @@ def frequency(folder, name, threshold, start):
     return kwmeas.mean_frequency(data[:, 0], data[:, 1], threshold, start, start + SPAN_S)
 
 
-def ripple_equivalent_mv(quiet, rippled, shifted, shift_mv=SHIFT_MV):
+def ripple_equivalent_mv(quiet, rippled, shifted, shift_mv):
     """Largest frequency error over the phases, in mV of pull-up shift."""
     per_mv = abs(shifted - quiet) / shift_mv
     if per_mv == 0:
@@ -39,17 +39,18 @@ def ripple_equivalent_mv(quiet, rippled, shifted, shift_mv=SHIFT_MV):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     figures = kwmeas.parse_figures((folder / "run.log").read_text(errors="replace"))
-    vdd, start = kwmeas.require(figures, ["vddm_v", "t_win_s"])
+    # the deck ages its reference run by ripple_shift_mv and says so in its log
+    vdd, start, shift_mv = kwmeas.require(figures, ["vddm_v", "t_win_s", "ripple_shift_mv"])
     threshold = 0.5 * vdd
     quiet = frequency(folder, "quiet.txt", threshold, start)
     rippled = [frequency(folder, f"ripple{phase}.txt", threshold, start) for phase in PHASES]
-    shifted = frequency(folder, "shift20.txt", threshold, start)
+    shifted = frequency(folder, "shifted.txt", threshold, start)
     print(f"f_quiet_mhz = {quiet / 1e6:.5f}")
     for phase, f in zip(PHASES, rippled):
         print(f"f_ripple{phase}_mhz = {f / 1e6:.5f}")
-    print(f"f_shift20_mhz = {shifted / 1e6:.5f}")
-    print(f"f_per_5mv_mhz = {abs(shifted - quiet) / SHIFT_MV * 5.0 / 1e6:.5f}")
-    print(f"equiv_mv = {ripple_equivalent_mv(quiet, rippled, shifted):.4f}")
+    print(f"f_shifted_mhz = {shifted / 1e6:.5f}")
+    print(f"f_per_5mv_mhz = {abs(shifted - quiet) / shift_mv * LIMIT_SHIFT_MV / 1e6:.5f}")
+    print(f"equiv_mv = {ripple_equivalent_mv(quiet, rippled, shifted, shift_mv):.4f}")
 
 
 if __name__ == "__main__":

@@ -77,13 +77,13 @@ def write_edges(path, freq, start=0.0, stop=400e-9, step=20e-12):
 
 def test_ripple_equivalent_picks_the_worst_phase_in_either_order():
     # 1 unit of frequency for the 20 mV reference: 0.3 is 6 mV
-    assert post_ripple.ripple_equivalent_mv(100.0, [100.1, 99.7, 100.0, 100.2], 99.0) == pytest.approx(6.0)
-    assert post_ripple.ripple_equivalent_mv(100.0, [100.2, 100.0, 99.7, 100.1], 99.0) == pytest.approx(6.0)
+    assert post_ripple.ripple_equivalent_mv(100.0, [100.1, 99.7, 100.0, 100.2], 99.0, 20.0) == pytest.approx(6.0)
+    assert post_ripple.ripple_equivalent_mv(100.0, [100.2, 100.0, 99.7, 100.1], 99.0, 20.0) == pytest.approx(6.0)
 
 
 def test_ripple_with_no_shift_response_fails():
     with pytest.raises(kwmeas.MeasureError):
-        post_ripple.ripple_equivalent_mv(100.0, [100.1], 100.0)
+        post_ripple.ripple_equivalent_mv(100.0, [100.1], 100.0, 20.0)
 
 
 def run_post(script, folder):
@@ -93,11 +93,11 @@ def run_post(script, folder):
 
 
 def test_ripple_post_on_synthetic_run(tmp_path):
-    (tmp_path / "run.log").write_text("vddm_v = 1.2\nt_win_s = 1e-07\n")
+    (tmp_path / "run.log").write_text("vddm_v = 1.2\nt_win_s = 1e-07\nripple_shift_mv = 20\n")
     write_edges(tmp_path / "quiet.txt", 100e6)
     for phase, freq in zip(post_ripple.PHASES, (100.05e6, 100.0e6, 99.9e6, 100.0e6)):
         write_edges(tmp_path / f"ripple{phase}.txt", freq)
-    write_edges(tmp_path / "shift20.txt", 98.0e6)
+    write_edges(tmp_path / "shifted.txt", 98.0e6)
     result = run_post("post_ripple.py", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = kwmeas.parse_figures(result.stdout)
@@ -105,14 +105,14 @@ def test_ripple_post_on_synthetic_run(tmp_path):
 
 
 def test_ripple_post_with_a_missing_run_fails(tmp_path):
-    (tmp_path / "run.log").write_text("vddm_v = 1.2\nt_win_s = 1e-07\n")
+    (tmp_path / "run.log").write_text("vddm_v = 1.2\nt_win_s = 1e-07\nripple_shift_mv = 20\n")
     write_edges(tmp_path / "quiet.txt", 100e6)
     assert run_post("post_ripple.py", tmp_path).returncode != 0
 
 
 def test_ripple_post_with_a_garbled_table_fails(tmp_path):
-    (tmp_path / "run.log").write_text("vddm_v = 1.2\nt_win_s = 1e-07\n")
-    for name in ["quiet.txt", "shift20.txt"] + [f"ripple{p}.txt" for p in post_ripple.PHASES]:
+    (tmp_path / "run.log").write_text("vddm_v = 1.2\nt_win_s = 1e-07\nripple_shift_mv = 20\n")
+    for name in ["quiet.txt", "shifted.txt"] + [f"ripple{p}.txt" for p in post_ripple.PHASES]:
         (tmp_path / name).write_text("time value\nnot numbers\n")
     assert run_post("post_ripple.py", tmp_path).returncode != 0
 
