@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := rtl/kw_ctrl.sv
 
-.PHONY: all netlists layout rules top calibrate blocks crossings unit logic signoff test clean
+.PHONY: all netlists layout rules top calibrate blocks crossings noise unit logic signoff test clean
 
 all: netlists layout top
 
@@ -83,6 +83,13 @@ crossings: netlists
 
 calibrate: netlists
 	$(PYTHON) scripts/calibrate.py
+
+# Reading-noise estimate from .noise at tt, extracted kw_ivs and kw_pkd (benches/noise.toml)
+NOISE_DIR := build/noise
+noise: netlists layout
+	@mkdir -p $(NOISE_DIR)
+	signoff sim benches/noise.toml noise --corner tt -j 1 --out $(NOISE_DIR) | tee $(NOISE_DIR)/noise.txt
+	$(PYTHON) scripts/post_noise.py $(NOISE_DIR)/spec/noise/tt/run.log
 
 unit:
 	$(PYTHON) -m pytest -q tests
