@@ -87,8 +87,7 @@ calibrate: netlists
 # Reading-noise estimate from .noise at tt, extracted kw_ivs and kw_pkd (benches/noise.toml)
 NOISE_DIR := build/noise
 noise: netlists layout
-	@mkdir -p $(NOISE_DIR)
-	signoff sim benches/noise.toml noise --corner tt -j 1 --out $(NOISE_DIR) | tee $(NOISE_DIR)/noise.txt
+	set -o pipefail; signoff sim benches/noise.toml noise --corner tt -j 1 --out $(NOISE_DIR) | tee build/noise.txt
 	$(PYTHON) scripts/post_noise.py $(NOISE_DIR)/spec/noise/tt/run.log
 
 unit:
