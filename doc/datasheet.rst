@@ -92,6 +92,66 @@ on the die's own sensitivity to a 30 mV step up of VDDA held the corners within 
 tt mismatch samples by up to 19 %, so the single typical k is kept; the read bench judges the
 result at every corner.
 
+Noise
+-----
+
+The reading noise is an estimate from small-signal ``.noise``, because ngspice has no periodic
+noise analysis and its devices are silent in transient. You run it with ``make noise``, which
+runs ``benches/noise.sp`` at tt and 27 C with kw_ivs and kw_pkd extracted from their layouts
+and the other blocks as schematics (``benches/noise.toml``). The deck biases two copies of the monitor. The first sits
+at the top of the test write, with V(RS) at 72.2 mV and the peak loop tracking while it charges
+C_H. The second sits in the counting window, with test low, HOLD held at the captured level and
+the ring still, so that the V-to-I has an operating point.
+
+The capture term is the noise of HOLD while the loop tracks, integrated from 1 Hz to 1 GHz,
+because the held sample keeps whatever noise HOLD carried when the charger turned off. The
+loop's closed-loop bandwidth (HOLD over VIV) is 38.8 MHz and 90 % of the variance lies below it,
+so the band covers it with margin. VZ is left out of the capture, because it stays live during
+the window and is averaged there. The count term is the noise of VZ and of the VCO's V-to-I,
+referred to HOLD at the ring's control node NC, up to 12.5 kHz, which is 1/(2T) for the 40 us
+product window. Both terms are converted with the chain's sensitivity at tt from chan (clean-clone
+CI run of 6e12f07). HOLD - VZ of 124.8 mV at 0 mV and f falling from 138.2 to 116.3 MHz over
+100 mV give 0.198 mV of HOLD - VZ and 0.219 MHz per mV of shift. The VCO's minimum current makes
+the first figure slightly low, so the estimate errs high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - At HOLD, uV rms
+     - Shift, mV rms
+   * - Capture, HOLD while tracking, 1 Hz to 1 GHz
+     - 593
+     - 3.00
+   * - Count, VZ and V-to-I over the 40 us window, 1 Hz to 12.5 kHz
+     - 121
+     - 0.61
+   * - Total, rms sum
+     - 605
+     - 3.06
+   * - Budget
+     -
+     - < 1
+   * - kT/C of C_H (1.02 pF), floor for comparison
+     - 64
+     - 0.32
+   * - Quantisation, one count in 40 us, kept apart
+     -
+     - 0.114
+
+These figures are from ``make noise`` on c00b5d0. The estimate is three times the budget, and
+the capture sets it. VIV's own noise within the loop's bandwidth is 470 uV, from kw_ivs's
+resistors and devices, and kw_pkd and the bias add the rest, so HOLD carries nine times the
+kT/C of C_H. Flicker noise adds 113 uV at HOLD per decade at the low end (1 to 10 Hz), which is
+0.57 mV of shift for each decade further down. At pkd_loop's 75 nA of charge the capture is
+584 uV. Taking HOLD - VZ as one output gives 664 uV, because it also counts VZ's wideband noise,
+which the window averages.
+
+The estimate leaves out the row's own current noise (an ideal current sets V(RS)), the supplies'
+noise, any correlation between the terms, and the ring's own jitter, which ``.noise`` cannot see
+because the ring switches. One count is one VCO period (7.2 ns at tt) of timing error
+accumulated over the window. The other corners were not run.
+
 Logic ports
 -----------
 

@@ -142,6 +142,7 @@ make calibrate    # cal/kcal.inc (k and the supply correction) from the cal benc
 python3 scripts/calibrate.py --reuse   # the same from the last cal run's log, while that run is voided
 make blocks CORNER=slow      # the block benches of benches/blocks.toml at one corner
 make crossings    # the block benches at the crossings of benches/crossings.toml (doc/crossings.rst)
+make noise        # reading-noise estimate from .noise at tt (benches/noise.toml, doc/datasheet.rst)
 ```
 
 `make` prints the fresh count, the 50 mV aged count, delta and the counted shift per mV.
@@ -175,6 +176,7 @@ measurement code and `tests/` its tests.
 | cal | k and the supply correction at 27 C against `cal/kcal.inc` | cal_fresh (the project's own) |
 | logic, flow | the reset test in Icarus; ORFS on ihp-sg13g2, slow and fast, 5 % derate | logic_reset, flow_* |
 | blk_* | block benches of the leaves (`benches/blocks.toml`), outside the sign-off configuration | |
+| noise | `.noise` of the monitor at the top of the test write and in the window, at tt (`benches/noise.toml`, `make noise`), outside the sign-off configuration | |
 
 The top bench runs two ngspice processes, because ngspice 45 cannot run a second transient with
 the same d_cosim instance. The planted faults are `tests/faults/bias_footer_enable.patch` (the
