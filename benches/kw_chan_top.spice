@@ -12,11 +12,7 @@ xtop en test pd_rst run wli pre_n we sae d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d
 bvrs vrs 0 v=v(vdda)-v(xtop.xmon.vsns)
 btemp temp_now 0 v=temper
 
-.options method=gear reltol=1e-4
-
-* A failed operating point at slow fell back to a transient one that ignored the .ic lines and
-* started the row from the previous run's end, holding ~P; 1 Tohm on every node lets it converge.
-.options rshunt=1e12
+.include $ROOT/benches/kw_options.spice
 
 * defined start: the gated blocks' inner supplies begin discharged, as after a long idle
 .ic v(xtop.xmon.xvco.vddv)=0 v(xtop.xmon.xbias.vddb)=0

@@ -272,10 +272,28 @@ starts from it. In the cut deck that stops at 1.23247 us (read, tt, 27 C, sample
 at the onset of its flip at the last accepted points (q 0.139 to 0.154 V, qb 0.773 to 0.743 V
 over steps of 0.20 and 0.39 ns), so a 0.39 ns step into a regenerative flip is the likely
 divergent attempt. Any change to the step sequence moves the stop to another run, which fits
-this. The remedies that follow from it (a shorter largest step over the cells' flip, or the
-storage nodes' wiring capacitance in the row's cell) have not been run: either changes every
-trajectory, so each needs whole benches, and by the point counts of these runs a 0.1 ns largest
-step over the write would about double the channel benches' time.
+this.
+
+A shorter largest step was then run on whole decks copied from the sign-off run before CI of
+73bb045 (ngspice alone, signoff's start-up file, one thread each), with the first transient's
+largest step cut from 1 ns to 0.2 ns and nothing else changed:
+
+- chan at sf went through its 60 mV run, and read at sf 27 C went through its 5 mV run, both
+  voided at 1 ns.
+- chan at tt, which finishes at 1 ns, stopped at its 20 mV run (1.24385 us, at the flip).
+- Each transient took about 1.6 times as long (read at sf 27 C: 19 minutes for five
+  transients, against 12.5 minutes for six at 1 ns). A 0.1 ns step took about three times as
+  long and was stopped before it reached a voided run.
+- The fresh frequency at sf 27 C read 110.000 MHz at 0.2 ns against 109.786 MHz at 1 ns, and
+  the 50 mV run 100.994 against 100.706 MHz, so the step moves both alike.
+
+So a 0.2 ns step moves the stops as every other setting did, and it is not adopted. A stop at
+such a step also shows that the divergent attempt need not be a long one. One reading that fits
+both, not tested, is that the Newton matrix of the flipping cell comes close to singular once
+its loop gain through the storage nodes' C/h reaches one, which happens at some point of every
+flip whatever the step. The kit's models then meet an unbounded update with no limiting. Storage-node capacitance
+would have to be tens of femtofarads to keep C/h above the cell's gain at these steps, far
+beyond a drawn cell's, so that remedy was not run either.
 
 Peak-detector loop margin lost in the layout
 --------------------------------------------

@@ -95,11 +95,8 @@ aout [{' '.join('l_' + n for n in digital_out)}] [{' '.join('b_' + n for n in di
 
 {initial_state()}
 
-.options method=gear reltol=1e-4
-
-* As in the channel's decks: the aged run's operating point at slow, -20 C failed in gmin and
-* source stepping and in the transient fallback; 1 Tohm on every node lets it converge.
-.options rshunt=1e12
+* the aged run's operating point at slow, -20 C needs the channel's 1 Tohm shunt
+.include {ROOT}/benches/kw_options.spice
 
 .control
 set num_threads=1
