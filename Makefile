@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := rtl/kw_ctrl.sv
 
-.PHONY: all netlists layout rules top calibrate blocks crossings unit logic signoff test clean
+.PHONY: all netlists layout rules top calibrate blocks crossings c4 unit logic signoff test clean
 
 all: netlists layout top
 
@@ -80,6 +80,16 @@ crossings: netlists
 	  echo $$? > $(CROSS_DIR)/$$bench/$$corner.rc; \
 	done
 	$(PYTHON) scripts/crossings.py --root $(CROSS_DIR) $(CROSS_RUNS)
+
+# Fresh count under the other held pattern at tt 27 C, nominal and mismatch samples (benches/c4.toml)
+C4_DIR := build/c4
+C4_SAMPLES ?= 6
+C4_JOBS ?= 2
+c4: netlists layout
+	@mkdir -p $(C4_DIR)
+	signoff sim benches/c4.toml c4 --corner tt --samples $(C4_SAMPLES) -j $(C4_JOBS) --out $(C4_DIR)/sim \
+	  > $(C4_DIR)/sim.txt 2>&1; echo $$? > $(C4_DIR)/sim.rc
+	$(PYTHON) scripts/post_c4.py --root $(C4_DIR) --samples $(C4_SAMPLES)
 
 calibrate: netlists
 	$(PYTHON) scripts/calibrate.py

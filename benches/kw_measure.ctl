@@ -43,13 +43,14 @@ echo "sig_{$tag}_mv = $&sig_mv"
 echo "held_{$tag} = $&held"
 echo "geff_{$tag} = $&gain_eff"
 
-* the test write must have flipped the row (cell 2 holds 1 in P)
+* the test write must have flipped the row (cell 2 holds 1 in P, 0 in ~P)
 meas tran q_before find v(xtop.xrow.xc2.q) at=$&t_twr_cs
 meas tran q_after find v(xtop.xrow.xc2.q) at=$&t_twr_end_cs
-let flipped = (q_before gt 0.5 * vdda_cs) and (q_after lt 0.5 * vdda_cs)
+let q_held = 1 - held_inverse_cs
+let flipped = ((q_before gt 0.5 * vdda_cs) eq q_held) and ((q_after gt 0.5 * vdda_cs) ne q_held)
 echo "flipped_{$tag} = $&flipped"
 if flipped eq 0
-  echo "$tag: the test write did not flip the row from P"
+  echo "$tag: the test write did not flip the row from its held pattern"
   let t_last = -1
 end
 

@@ -49,23 +49,27 @@ vwli b_wli 0 pwl(0 0 {t_pw+5n} 0 {t_pw+5n+tedge} {vdd} {t_pw+13n} {vdd} {t_pw+13
 + {t_twr+5n} 0 {t_twr+5n+tedge} {vdd} {t_twr_end} {vdd} {t_twr_end+tedge} 0)
 vsae b_sae 0 0
 
-* P = 0x5A3C on the data pins for the first write, then its complement
-vd0 b_d0 0 pwl(0 0 {t_data} 0 {t_data+tedge} {vdd})
-vd1 b_d1 0 pwl(0 0 {t_data} 0 {t_data+tedge} {vdd})
-vd2 b_d2 0 pwl(0 {vdd} {t_data} {vdd} {t_data+tedge} 0)
-vd3 b_d3 0 pwl(0 {vdd} {t_data} {vdd} {t_data+tedge} 0)
-vd4 b_d4 0 pwl(0 {vdd} {t_data} {vdd} {t_data+tedge} 0)
-vd5 b_d5 0 pwl(0 {vdd} {t_data} {vdd} {t_data+tedge} 0)
-vd6 b_d6 0 pwl(0 0 {t_data} 0 {t_data+tedge} {vdd})
-vd7 b_d7 0 pwl(0 0 {t_data} 0 {t_data+tedge} {vdd})
-vd8 b_d8 0 pwl(0 0 {t_data} 0 {t_data+tedge} {vdd})
-vd9 b_d9 0 pwl(0 {vdd} {t_data} {vdd} {t_data+tedge} 0)
-vd10 b_d10 0 pwl(0 0 {t_data} 0 {t_data+tedge} {vdd})
-vd11 b_d11 0 pwl(0 {vdd} {t_data} {vdd} {t_data+tedge} 0)
-vd12 b_d12 0 pwl(0 {vdd} {t_data} {vdd} {t_data+tedge} 0)
-vd13 b_d13 0 pwl(0 0 {t_data} 0 {t_data+tedge} {vdd})
-vd14 b_d14 0 pwl(0 {vdd} {t_data} {vdd} {t_data+tedge} 0)
-vd15 b_d15 0 pwl(0 0 {t_data} 0 {t_data+tedge} {vdd})
+* P = 0x5A3C on the data pins for the first write, then its complement; held_inverse=1 swaps
+* the two, so the row holds ~P = 0xA5C3 and the test write writes P
+.param held_inverse=0
+.param d_set={vdd*(1-held_inverse)} d_clear={vdd*held_inverse}
+.csparam held_inverse_cs={held_inverse}
+vd0 b_d0 0 pwl(0 {d_clear} {t_data} {d_clear} {t_data+tedge} {d_set})
+vd1 b_d1 0 pwl(0 {d_clear} {t_data} {d_clear} {t_data+tedge} {d_set})
+vd2 b_d2 0 pwl(0 {d_set} {t_data} {d_set} {t_data+tedge} {d_clear})
+vd3 b_d3 0 pwl(0 {d_set} {t_data} {d_set} {t_data+tedge} {d_clear})
+vd4 b_d4 0 pwl(0 {d_set} {t_data} {d_set} {t_data+tedge} {d_clear})
+vd5 b_d5 0 pwl(0 {d_set} {t_data} {d_set} {t_data+tedge} {d_clear})
+vd6 b_d6 0 pwl(0 {d_clear} {t_data} {d_clear} {t_data+tedge} {d_set})
+vd7 b_d7 0 pwl(0 {d_clear} {t_data} {d_clear} {t_data+tedge} {d_set})
+vd8 b_d8 0 pwl(0 {d_clear} {t_data} {d_clear} {t_data+tedge} {d_set})
+vd9 b_d9 0 pwl(0 {d_set} {t_data} {d_set} {t_data+tedge} {d_clear})
+vd10 b_d10 0 pwl(0 {d_clear} {t_data} {d_clear} {t_data+tedge} {d_set})
+vd11 b_d11 0 pwl(0 {d_set} {t_data} {d_set} {t_data+tedge} {d_clear})
+vd12 b_d12 0 pwl(0 {d_set} {t_data} {d_set} {t_data+tedge} {d_clear})
+vd13 b_d13 0 pwl(0 {d_clear} {t_data} {d_clear} {t_data+tedge} {d_set})
+vd14 b_d14 0 pwl(0 {d_set} {t_data} {d_set} {t_data+tedge} {d_clear})
+vd15 b_d15 0 pwl(0 {d_clear} {t_data} {d_clear} {t_data+tedge} {d_set})
 
 * kit buffers drive every pin
 xbuf_en en b_en vddd 0 sg13g2_buf_1
@@ -93,20 +97,21 @@ xbuf_d13 d13 b_d13 vddd 0 sg13g2_buf_1
 xbuf_d14 d14 b_d14 vddd 0 sg13g2_buf_1
 xbuf_d15 d15 b_d15 vddd 0 sg13g2_buf_1
 
-* cells hold P
-.ic v(xtop.xrow.xc0.q)=0 v(xtop.xrow.xc0.qb)={vdda}
-.ic v(xtop.xrow.xc1.q)=0 v(xtop.xrow.xc1.qb)={vdda}
-.ic v(xtop.xrow.xc2.q)={vdda} v(xtop.xrow.xc2.qb)=0
-.ic v(xtop.xrow.xc3.q)={vdda} v(xtop.xrow.xc3.qb)=0
-.ic v(xtop.xrow.xc4.q)={vdda} v(xtop.xrow.xc4.qb)=0
-.ic v(xtop.xrow.xc5.q)={vdda} v(xtop.xrow.xc5.qb)=0
-.ic v(xtop.xrow.xc6.q)=0 v(xtop.xrow.xc6.qb)={vdda}
-.ic v(xtop.xrow.xc7.q)=0 v(xtop.xrow.xc7.qb)={vdda}
-.ic v(xtop.xrow.xc8.q)=0 v(xtop.xrow.xc8.qb)={vdda}
-.ic v(xtop.xrow.xc9.q)={vdda} v(xtop.xrow.xc9.qb)=0
-.ic v(xtop.xrow.xc10.q)=0 v(xtop.xrow.xc10.qb)={vdda}
-.ic v(xtop.xrow.xc11.q)={vdda} v(xtop.xrow.xc11.qb)=0
-.ic v(xtop.xrow.xc12.q)={vdda} v(xtop.xrow.xc12.qb)=0
-.ic v(xtop.xrow.xc13.q)=0 v(xtop.xrow.xc13.qb)={vdda}
-.ic v(xtop.xrow.xc14.q)={vdda} v(xtop.xrow.xc14.qb)=0
-.ic v(xtop.xrow.xc15.q)=0 v(xtop.xrow.xc15.qb)={vdda}
+* cells hold P, or ~P with held_inverse=1
+.param q_set={vdda*(1-held_inverse)} q_clear={vdda*held_inverse}
+.ic v(xtop.xrow.xc0.q)={q_clear} v(xtop.xrow.xc0.qb)={q_set}
+.ic v(xtop.xrow.xc1.q)={q_clear} v(xtop.xrow.xc1.qb)={q_set}
+.ic v(xtop.xrow.xc2.q)={q_set} v(xtop.xrow.xc2.qb)={q_clear}
+.ic v(xtop.xrow.xc3.q)={q_set} v(xtop.xrow.xc3.qb)={q_clear}
+.ic v(xtop.xrow.xc4.q)={q_set} v(xtop.xrow.xc4.qb)={q_clear}
+.ic v(xtop.xrow.xc5.q)={q_set} v(xtop.xrow.xc5.qb)={q_clear}
+.ic v(xtop.xrow.xc6.q)={q_clear} v(xtop.xrow.xc6.qb)={q_set}
+.ic v(xtop.xrow.xc7.q)={q_clear} v(xtop.xrow.xc7.qb)={q_set}
+.ic v(xtop.xrow.xc8.q)={q_clear} v(xtop.xrow.xc8.qb)={q_set}
+.ic v(xtop.xrow.xc9.q)={q_set} v(xtop.xrow.xc9.qb)={q_clear}
+.ic v(xtop.xrow.xc10.q)={q_clear} v(xtop.xrow.xc10.qb)={q_set}
+.ic v(xtop.xrow.xc11.q)={q_set} v(xtop.xrow.xc11.qb)={q_clear}
+.ic v(xtop.xrow.xc12.q)={q_set} v(xtop.xrow.xc12.qb)={q_clear}
+.ic v(xtop.xrow.xc13.q)={q_clear} v(xtop.xrow.xc13.qb)={q_set}
+.ic v(xtop.xrow.xc14.q)={q_set} v(xtop.xrow.xc14.qb)={q_clear}
+.ic v(xtop.xrow.xc15.q)={q_clear} v(xtop.xrow.xc15.qb)={q_set}
