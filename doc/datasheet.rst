@@ -34,7 +34,10 @@ kw_ctrl's defaults at a 50 MHz clk.
 The memory controller then reads the row back (it must hold the complement), writes the held
 pattern back and reads it. The fresh count must be stored by row and by held pattern, because
 each pattern stresses a different set of 16 pull-ups. A fresh count is valid only for the row,
-held pattern, temperature, supply and window it was taken with.
+held pattern, temperature, supply and window it was taken with. A fresh count taken with the row
+holding ~P and loaded for a measurement with P held reads an unaged die as shifted by 11.3 mV rms
+(-11.2 to +20.7 mV over five mismatch samples at tt and 27 C, ``make c4`` on ae6505b), because
+the pull-ups' mismatch no longer cancels.
 
 Calibration and reading
 -----------------------

@@ -198,5 +198,9 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
      - blocks read50 in the product
      - The fresh count is defined for the same row and held pattern as well as temperature,
        supply and window, and the memory controller must store and load it by pattern. The
-       datasheet states the rule. A bench with a changed pattern is not built yet.
-     - Listed in ``signoff/pending``
+       datasheet states the rule with the measured false shift.
+     - ``make c4`` on ae6505b (c4 at tt, 27 C). A die's fresh count under ~P read against P
+       held gives +6.41, +20.69, -11.23, -6.61 and +1.64 mV on samples 1, 2, 3, 5 and 6
+       (rms 11.3 mV, positive reads aged) and -2.30 mV without mismatch. Sample 4 is voided
+       by a 'timestep too small' at the cells' flip in its 20 mV run and stays in
+       ``signoff/pending``. Its log gives +42.5 mV.

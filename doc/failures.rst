@@ -219,7 +219,8 @@ and mostly finishes, but signoff voids a run with any ngspice error, so those ro
 figure there. The clean-clone CI run voided the same runs (its read5 note names the same three
 27 C samples), so the voids repeat on the same inputs. With the repaired kw_pkd merged (73bb045)
 the stops moved: chan at sf (60 mV, 1.26 us), read at tt -20 C sample 3 and at sf 27 C
-(1.28 us), in the runs before CI; chan at fast and the cal run at tt now finish.
+(1.28 us), in the runs before CI; chan at fast and the cal run at tt now finish. The c4 bench
+(``make c4`` on ae6505b) stopped in tt sample 4, in its 20 mV run under P (1.23 us).
 
 The stop is not slow convergence. With ngspice's debug output the Newton solution holds NaN
 at every node from the failing time point on, and VCO_OUT is only the first node checked. A

@@ -142,6 +142,7 @@ make calibrate    # cal/kcal.inc (k and the supply correction) from the cal benc
 python3 scripts/calibrate.py --reuse   # the same from the last cal run's log, while that run is voided
 make blocks CORNER=slow      # the block benches of benches/blocks.toml at one corner
 make crossings    # the block benches at the crossings of benches/crossings.toml (doc/crossings.rst)
+make c4           # fresh counts under P and ~P on one die, nominal and 6 mismatch samples at tt (benches/c4.toml)
 ```
 
 `make` prints the fresh count, the 50 mV aged count, delta and the counted shift per mV.
@@ -174,6 +175,7 @@ measurement code and `tests/` its tests.
 | droop | kw_pkd alone holding over the 40 us window | pkd_droop (the project's own) |
 | cal | k and the supply correction at 27 C against `cal/kcal.inc` | cal_fresh (the project's own) |
 | logic, flow | the reset test in Icarus; ORFS on ihp-sg13g2, slow and fast, 5 % derate | logic_reset, flow_* |
+| c4 | fresh f with the row holding P and with it holding ~P (`held_inverse` of the stimulus), and 20 mV on P's pull-ups for the die's sensitivity; nominal and 6 mismatch samples at tt 27 C (`benches/c4.toml`, outside the sign-off configuration) | none; the design review's case C4 |
 | blk_* | block benches of the leaves (`benches/blocks.toml`), outside the sign-off configuration | |
 
 The top bench runs two ngspice processes, because ngspice 45 cannot run a second transient with
