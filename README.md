@@ -143,6 +143,7 @@ python3 scripts/calibrate.py --reuse   # the same from the last cal run's log, w
 make blocks CORNER=slow      # the block benches of benches/blocks.toml at one corner
 make crossings    # the block benches at the crossings of benches/crossings.toml (doc/crossings.rst)
 make noise        # reading-noise estimate from .noise at tt (benches/noise.toml, doc/datasheet.rst)
+make c4           # fresh counts under P and ~P on one die, nominal and 6 mismatch samples at tt (benches/c4.toml)
 ```
 
 `make` prints the fresh count, the 50 mV aged count, delta and the counted shift per mV.
@@ -175,6 +176,7 @@ measurement code and `tests/` its tests.
 | droop | kw_pkd alone holding over the 40 us window | pkd_droop (the project's own) |
 | cal | k and the supply correction at 27 C against `cal/kcal.inc` | cal_fresh (the project's own) |
 | logic, flow | the reset test in Icarus; ORFS on ihp-sg13g2, slow and fast, 5 % derate | logic_reset, flow_* |
+| c4 | fresh f with the row holding P and with it holding ~P (`held_inverse` of the stimulus), and 20 mV on P's pull-ups for the die's sensitivity; nominal and 6 mismatch samples at tt 27 C (`benches/c4.toml`, outside the sign-off configuration) | none; the design review's case C4 |
 | blk_* | block benches of the leaves (`benches/blocks.toml`), outside the sign-off configuration | |
 | noise | `.noise` of the monitor at the top of the test write and in the window, at tt (`benches/noise.toml`, `make noise`), outside the sign-off configuration | |
 
