@@ -55,11 +55,14 @@ between the committed points at 1.08 and 1.32 V. ``k`` and ``r`` are written by
 ``make calibrate`` to ``cal/kcal.inc`` from the cal bench at tt.
 
 The factor k changes with process, because the array-supply step also moves the unaged
-opposite pull-up, the driven bit line and the access device. The first three runs of the cal
-bench at each corner's process, at 27 C with both supplies at 1.20 V (``signoff sim`` of cal,
-extracted kw_ivs and kw_pkd), give the table below. It was measured with kw_pkd as drawn before
-its loop-margin repair and has not been rerun since; on the repaired chain the tt column is
-0.1497 %/mV, 0.2270 %/mV and k = 0.659 (``make calibrate``, cal at tt, 73bb045).
+opposite pull-up, the driven bit line and the access device. The cal bench at each corner's
+process, at 27 C with both supplies at 1.20 V (``signoff sim signoff/kalagewatch.toml cal
+--corner slow,fast,sf,fs`` on 0a6b3fd, extracted kw_ivs and kw_pkd), gives the table below; the
+tt column is ``make calibrate`` on 73bb045, the run that wrote ``cal/kcal.inc``. signoff gives
+no figure for the other four runs: it refuses sf and fs because the deck sets 27 C against the
+corner's own temperature, and it voids slow and fast because one transient of each stopped at
+the cells' flip and was rerun with a 0.5 ns step. Their figures were read from their logs by
+``scripts/post_cal.py``.
 
 .. list-table::
    :header-rows: 1
@@ -71,29 +74,30 @@ its loop-margin repair and has not been rerun since; on the repaired chain the t
      - sf
      - fs
    * - Shift sensitivity, %/mV
-     - 0.1533
-     - 0.1637
-     - 0.1572
-     - 0.1412
-     - 0.1631
+     - 0.1497
+     - 0.1671
+     - 0.1487
+     - 0.1483
+     - 0.1725
    * - Array-supply sensitivity, %/mV
-     - 0.2226
-     - 0.2417
-     - 0.2175
-     - 0.2287
-     - 0.2328
+     - 0.2270
+     - 0.2374
+     - 0.2265
+     - 0.2365
+     - 0.2357
    * - k
-     - 0.689
-     - 0.677
-     - 0.723
-     - 0.617
-     - 0.701
+     - 0.659
+     - 0.704
+     - 0.657
+     - 0.627
+     - 0.732
 
-The committed k is the typical one, so on that chain a die at the sf corner read 10.4 % low and
-one at the ff corner 4.9 % high. The spread is larger than the plan's 5 %. A k fitted over the five corners
-on the die's own sensitivity to a 30 mV step up of VDDA held the corners within 4.3 % but missed
-tt mismatch samples by up to 19 %, so the single typical k is kept; the read bench judges the
-result at every corner.
+The committed k is the typical one, so a die at the sf corner reads 4.9 % low and one at the fs
+corner 11.0 % high (6.7 % high at ss). The spread is larger than the plan's 5 %. On the chain
+before kw_pkd's loop-margin repair, a k fitted over the five corners on the die's own
+sensitivity to a 30 mV step up of VDDA held the corners within 4.3 % but missed tt mismatch
+samples by up to 19 %, so the single typical k is kept; the read bench judges the result at
+every corner.
 
 Noise
 -----
