@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := rtl/kw_ctrl.sv
 
-.PHONY: all netlists layout rules top calibrate blocks crossings unit logic signoff test clean
+.PHONY: all netlists layout rules top calibrate blocks crossings crossings-chan unit logic signoff test clean
 
 all: netlists layout top
 
@@ -80,6 +80,22 @@ crossings: netlists
 	  echo $$? > $(CROSS_DIR)/$$bench/$$corner.rc; \
 	done
 	$(PYTHON) scripts/crossings.py --root $(CROSS_DIR) $(CROSS_RUNS)
+
+# Whole channel at the supply crossing, on the extracted kw_ivs and kw_pkd (benches/crossings_chan.toml)
+CHAN_CONFIG := benches/crossings_chan.toml
+CHAN_CROSSINGS ?= ss_vdda_high sf_vdda_high
+crossings-chan: netlists layout
+	@mkdir -p $(CROSS_DIR)/chan
+	@for corner in $(CHAN_CROSSINGS); do \
+	  echo "crossing chan at $$corner"; \
+	  signoff sim $(CHAN_CONFIG) chan --corner $$corner -j 1 --out $(CROSS_DIR)/chan/$$corner \
+	    > $(CROSS_DIR)/chan/$$corner.txt 2>&1; \
+	  echo $$? > $(CROSS_DIR)/chan/$$corner.rc; \
+	  grep -E '^chan ' $(CROSS_DIR)/chan/$$corner.txt | tr ',' '\n' \
+	    | grep -E 'shift20_pct|mono_min_step_pct|held_spread_pct|passed50|vrs_s(0|50|100)_mv|hold_s(0|50|100)|held_s(0|50|100)'; \
+	done
+	$(PYTHON) scripts/crossings.py --root $(CROSS_DIR) --out $(CROSS_DIR)/chan_table.txt \
+	  $(patsubst %,chan:%,$(CHAN_CROSSINGS))
 
 calibrate: netlists
 	$(PYTHON) scripts/calibrate.py
