@@ -91,8 +91,8 @@ crossings-chan: netlists layout
 	  signoff sim $(CHAN_CONFIG) chan --corner $$corner -j 1 --out $(CROSS_DIR)/chan/$$corner \
 	    > $(CROSS_DIR)/chan/$$corner.txt 2>&1; \
 	  echo $$? > $(CROSS_DIR)/chan/$$corner.rc; \
-	  grep -E '^chan ' $(CROSS_DIR)/chan/$$corner.txt | tr ',' '\n' \
-	    | grep -E 'shift20_pct|mono_min_step_pct|held_spread_pct|passed50|vrs_s(0|50|100)_mv|hold_s(0|50|100)|held_s(0|50|100)'; \
+	  grep -E '^row ' $(CROSS_DIR)/chan/$$corner.txt; \
+	  cat $(CROSS_DIR)/chan/$$corner/spec/chan/$$corner/post.log; \
 	done
 	$(PYTHON) scripts/crossings.py --root $(CROSS_DIR) --out $(CROSS_DIR)/chan_table.txt \
 	  $(patsubst %,chan:%,$(CHAN_CROSSINGS))

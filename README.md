@@ -142,6 +142,7 @@ make calibrate    # cal/kcal.inc (k and the supply correction) from the cal benc
 python3 scripts/calibrate.py --reuse   # the same from the last cal run's log, while that run is voided
 make blocks CORNER=slow      # the block benches of benches/blocks.toml at one corner
 make crossings    # the block benches at the crossings of benches/crossings.toml (doc/crossings.rst)
+make crossings-chan   # the whole channel at VDDA 1.32 V with VDDM 1.08 V, ss and sf at -20 C
 ```
 
 `make` prints the fresh count, the 50 mV aged count, delta and the counted shift per mV.
