@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := rtl/kw_ctrl.sv
 
-.PHONY: all netlists layout rules top calibrate blocks crossings noise c4 unit logic signoff test clean
+.PHONY: all netlists layout rules top calibrate blocks crossings crossings-chan noise c4 unit logic signoff test clean
 
 all: netlists layout top
 
@@ -90,6 +90,22 @@ c4: netlists layout
 	signoff sim benches/c4.toml c4 --corner tt --samples $(C4_SAMPLES) -j $(C4_JOBS) --out $(C4_DIR)/sim \
 	  > $(C4_DIR)/sim.txt 2>&1; echo $$? > $(C4_DIR)/sim.rc
 	$(PYTHON) scripts/post_c4.py --root $(C4_DIR) --samples $(C4_SAMPLES)
+
+# Whole channel at the supply crossing, on the extracted kw_ivs and kw_pkd (benches/crossings_chan.toml)
+CHAN_CONFIG := benches/crossings_chan.toml
+CHAN_CROSSINGS ?= ss_vdda_high sf_vdda_high
+crossings-chan: netlists layout
+	@mkdir -p $(CROSS_DIR)/chan
+	@for corner in $(CHAN_CROSSINGS); do \
+	  echo "crossing chan at $$corner"; \
+	  signoff sim $(CHAN_CONFIG) chan --corner $$corner -j 1 --out $(CROSS_DIR)/chan/$$corner \
+	    > $(CROSS_DIR)/chan/$$corner.txt 2>&1; \
+	  echo $$? > $(CROSS_DIR)/chan/$$corner.rc; \
+	  grep -E '^row ' $(CROSS_DIR)/chan/$$corner.txt; \
+	  cat $(CROSS_DIR)/chan/$$corner/spec/chan/$$corner/post.log; \
+	done
+	$(PYTHON) scripts/crossings.py --root $(CROSS_DIR) --out $(CROSS_DIR)/chan_table.txt \
+	  $(patsubst %,chan:%,$(CHAN_CROSSINGS))
 
 calibrate: netlists
 	$(PYTHON) scripts/calibrate.py
