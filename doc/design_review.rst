@@ -145,8 +145,10 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
    * - R22
      - VDDA 1.32 V with VDDM 1.08 V at -20 C may clip HOLD.
      - shift20 and monotonic at the supply crossing
-     - Crossing runs of the block benches, outside CI.
-     - make crossings, recorded in doc/crossings.rst
+     - Crossing runs of the block benches and of the whole channel, outside CI. Nothing
+       clips there (V(RS) 75.1 mV at ss and 87.4 mV at sf, HOLD 0.219 and 0.246 V), and
+       shift20 (2.43 and 2.18 %) and monotonic (1.01 and 0.68 %) are met.
+     - make crossings and make crossings-chan, recorded in doc/crossings.rst
    * - R23
      - Leakage next to C_H moves HOLD over the product's 40 us window.
      - read50 at 85 C in the product
