@@ -372,7 +372,18 @@ Attempts on kw_bias at sf (ripple, extracted kw_ivs and kw_pkd):
   which is within the controller's 50-cycle settle but not the benches' 10-cycle one.
 
 The last version is not yet in the design: its margin is small at sf and fast, and chan, top
-and the other channel benches have not been run with it. Better rejection in the core itself
+and the other channel benches have not been run with it.
+
+A fourth attempt kept that filter and the pMOS-diode cap and gave the benches the controller's
+50 cycles of bias settle (``bias_cycles`` of the stimulus) in place of 10. Against the present
+reference (a quarter of a 20 mV run's change) the ripple bench read 2.12 mV at tt, 3.54 mV at
+slow, 4.16 mV at sf and 3.20 mV at fs, where CI of 6e12f07 read 4.50, 7.69, 6.63 and 6.10 mV,
+but 9.53 mV at fast (9.92 in CI): there the rippled runs moved f from 198.20 to 201.48 MHz
+about a quiet 199.01 MHz, so the bias is not the only path at fast. (``signoff sim`` of ripple,
+one corner at a time, on 0a6b3fd with the two changes; the sf figure was the same in an
+earlier run of the same change.) It is not merged: fast still misses, and the longer settle
+moves every channel run, so chan, read, top, k and the flip voids would all have to be run
+again. The path at fast is not looked into yet. Better rejection in the core itself
 (a cascode on MN2 with its own bias) and a cap from NC to VDDV in kw_vco are the next steps.
 
 In the clean-clone CI run of d2e80cf the ripple bench read 11.99 mV at tt, 15.36 mV at fast and
@@ -397,6 +408,28 @@ limit is 15 mV). Its 50 mV run moved V(RS) by 10.4 % and f by 10.8 %, where the 
 samples moved 8.4 to 9.4 % and 7.0 to 10.1 %, while its supply step gave a middling sensitivity
 (0.149 %/mV; the others 0.130 to 0.184). Its held fraction was 1.05 in every run of the deck, so
 the peak detector held the same share of the top throughout. The same sample at -20 C and 85 C
-read within 1.53 and 4.54 mV. Whether the 16 cells' flip order, and so the cell that sets the
-top, changes between the fresh and the aged run of that die has not been looked at; the cause
-is not found and nothing is mended.
+read within 1.53 and 4.54 mV.
+
+A rerun of that sample's deck with each cell's storage node saved (the same figures as CI,
+V(RS) 63.3747 mV fresh) shows the flip order change. In the fresh run cell 0 flips alone at a
+word-line level of 0.783 V (V(RS) 62.04 mV), the row current then recovers and peaks at
+63.37 mV at 0.802 V just before cell 9 flips, and seven cells flip at one time point
+(1257.9 ns). In the 50 mV aged run the first flip, at 1214.1 ns, takes eight cells (0, 2, 5, 7,
+10, 11, 14 and 15) within one time step, so the peak (56.79 mV) sits at the first flip. The top
+is taken at a different point of the flip sequence in the two runs, which gives the larger
+move. The word line moves less than 1 mV more during the flips (1.8 against 1.12 mV/ns), so its
+coupling is not the path; the shared array rail through RS, or the time step that lumps the
+flips together, is.
+
+The same deck with the largest step at 0.05 ns in every transient (its first two runs, tt,
+27 C, sample 6) decides it: the lumped flip is numerical. The cells then flip one by one over
+88 ns, in the fresh run from cell 0 at 1232.4 ns to cell 3 at 1320.6 ns, and in the 50 mV run
+from cell 0 at 1215.4 ns to cell 3 at 1302.5 ns, in the same order in both runs. V(RS) peaks at
+63.56 mV fresh and 58.06 mV aged, a move of 8.64 %, and f falls from 127.78 to 117.45 MHz,
+8.09 %, both within the other 27 C samples' range. With the 1 ns step seven or eight cells
+that are still in their fight fall within one step, and where that lump lands against the peak
+differs between the two runs; why the step control lets them is not looked into. So the miss is the
+bench's time step, not the die. The fix is a largest step of 0.05 ns through the test write in
+every channel deck; at that step a transient takes about 1.7 times as long, and every channel
+row, the calibration constant k and the flip voids of 'Runs voided at the cells' flip' would have
+to be run again. That is not done yet, and read50 stays open with its CI figure.

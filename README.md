@@ -79,6 +79,23 @@ notes say that chan at slow, read at slow -20 C and ripple at slow reached their
 only through ngspice's transient fallback; chan's and read's runs check that the test write
 flipped the row, and it did in every transient of those two; the ripple bench has no such check.
 
+Records outside CI, each from its own make target (outside the sign-off configuration):
+
+- Reading noise, an estimate from `.noise` (`make noise` on c00b5d0, tt, 27 C): 3.06 mV rms of
+  shift against the plan's 1 mV budget, 3.00 mV of it from the capture (HOLD carries 593 uV
+  while the peak loop tracks); open as `noise_estimate`.
+- Case C4, a fresh count taken under ~P and read under P (`make c4` on ae6505b, tt, 27 C): a
+  false shift of -2.30 mV at the nominal point and 11.3 mV rms over mismatch samples 1, 2, 3, 5
+  and 6; sample 4 voided at the cells' flip. The datasheet's rule: store the fresh count by row
+  and held pattern. Open as `review_c4`.
+- The crossings of process, supply and temperature (`make crossings`, `make crossings-chan`,
+  doc/crossings.rst): at VDDA 1.32 V with VDDM 1.08 V at -20 C the channel gives shift20 2.43 %
+  (ss) and 2.18 % (sf) and monotonic 1.01 and 0.68 %; the misses there are listed as
+  `crossings` and `vco_range`.
+- k per process at 27 C (`signoff sim` of cal at slow, fast, sf and fs on 0a6b3fd, read from
+  its logs): 0.659 tt, 0.704 ss, 0.657 ff, 0.627 sf, 0.732 fs (doc/datasheet.rst); its spread
+  is beyond the plan's 5 %, which `read50_corners` records.
+
 ## Levels
 
 The whole channel at 0 mV of aging (chan, CI of 6e12f07, extracted kw_ivs and kw_pkd; sf from
