@@ -421,15 +421,20 @@ move. The word line moves less than 1 mV more during the flips (1.8 against 1.12
 coupling is not the path; the shared array rail through RS, or the time step that lumps the
 flips together, is.
 
-The same deck with the largest step at 0.05 ns in every transient (its first two runs, tt,
-27 C, sample 6) decides it: the lumped flip is numerical. The cells then flip one by one over
-88 ns, in the fresh run from cell 0 at 1232.4 ns to cell 3 at 1320.6 ns, and in the 50 mV run
-from cell 0 at 1215.4 ns to cell 3 at 1302.5 ns, in the same order in both runs. V(RS) peaks at
-63.56 mV fresh and 58.06 mV aged, a move of 8.64 %, and f falls from 127.78 to 117.45 MHz,
-8.09 %, both within the other 27 C samples' range. With the 1 ns step seven or eight cells
-that are still in their fight fall within one step, and where that lump lands against the peak
-differs between the two runs; why the step control lets them is not looked into. So the miss is the
-bench's time step, not the die. The fix is a largest step of 0.05 ns through the test write in
-every channel deck; at that step a transient takes about 1.7 times as long, and every channel
-row, the calibration constant k and the flip voids of 'Runs voided at the cells' flip' would have
-to be run again. That is not done yet, and read50 stays open with its CI figure.
+The same deck with the largest step at 0.05 ns in every transient (tt, 27 C, sample 6, run
+with ngspice alone and signoff's start-up file) decides it: the lumped flip is numerical. The
+cells then flip one by one over 88 ns, in the fresh run from cell 0 at 1232.4 ns to cell 3 at
+1320.6 ns, and in the 50 mV run from cell 0 at 1215.4 ns to cell 3 at 1302.5 ns, in the same
+order in both runs. V(RS) peaks at 63.56 mV fresh and 58.06 mV aged, a move of 8.64 %, and f
+falls from 127.78 to 117.45 MHz, 8.09 %, both within the other 27 C samples' range. With the
+1 ns step seven or eight cells that are still in their fight fall within one step, and where
+that lump lands against the peak differs between the two runs; why the step control lets them
+is not looked into. So the miss is the bench's time step, not the die. The whole deck of that
+sample at 0.05 ns (its calibration step included, read by scripts/post_read.py with the
+committed k = 0.659) reads 50 mV as 52.28 mV, an error of 2.28 mV, and 5 mV as 5.11 mV, where
+the 1 ns deck read 72.53 and 4.56 mV; k itself was fitted on 1 ns runs and was not refitted.
+
+The fix is a largest step of 0.05 ns through the test write in every channel deck. Its first
+transient took about 1.5 times as long as at 1 ns here, and every channel row, the
+calibration constant k and the flip voids of 'Runs voided at the cells' flip' would have to be
+run again with it. That is not done yet, and read50 stays open with its CI figure.

@@ -30,31 +30,31 @@ array supply, and a shift is read as `-(delta / fresh) / (k x S_V x r(VDDA))`; t
 
 Every figure below is from a simulation with kw_ivs and kw_pkd as extracted from their layouts
 and the other blocks as schematics with estimated wire loads. The last column names the run.
-"CI of 6e12f07" is the sign-off run inside the clean-clone `.ci/run` of 6e12f07 with an empty
-HOME; "pre" is a `signoff sim` of that bench, at the row's corners, on the same design before
-CI (73bb045 with top's shunt; read at tt was stopped after eight of its 24 runs), and CI gave
-the same figures where both ran. "CI of d2e80cf" is the clean-clone run before the peak
-detector's repair. Rows marked open are in `signoff/pending` with their reason.
+"CI of af42833" is the sign-off run inside the clean-clone `.ci/run` of af42833 with an empty
+HOME; every figure the README takes from it was compared with the clean-clone run of 6e12f07
+before it and is the same (the decks did not change in between). "pre" is a `signoff sim` of that bench on 73bb045, run
+before that earlier CI. "CI of d2e80cf" is the clean-clone run before the peak detector's
+repair. Rows marked open are in `signoff/pending` with their reason.
 
 | Row | Limit | Result | Corners | Status | Run |
 |---|---|---|---|---|---|
-| shift20 | >= 1 % | 2.88 tt, 4.12 slow, 2.66 fast, 3.29 fs; 3.24 sf from a run voided by a 'timestep too small' | all | open | pre |
-| monotonic | >= 0 % | smallest step 1.30 tt, 1.83 slow, 0.91 fast, 0.48 fs; 1.29 sf from the voided run | all | open | pre |
-| read50 | <= 15 mV | missed: 22.5 mV at 27 C sample 6; the other 20 measured runs 0.25 to 7.67 mV; sample 3 voided at the flip at -20, 27 and 85 C | tt, 8 samples, -20/27/85 C | open | CI of 6e12f07 |
-| read50_corners | <= 15 mV | 0.05 to 7.77 mV in eleven runs (worst sf -20 C); sf 27 C voided at the flip | slow, fast, sf, fs at -20/27/85 C | open | pre, CI of 6e12f07 |
-| read5 (stretch) | <= 2 mV | 0.29 to 2.08 mV in seven samples (sample 3 voided) | tt 27 C, 8 samples | printed | CI of 6e12f07 |
-| ripple | < 5 mV | 4.50 tt, 7.69 slow, 9.92 fast, 6.63 sf, 6.10 fs, against a quarter of a 20 mV run's change | all | open | CI of 6e12f07 |
-| header_drop | <= 10 mV | 0.95 mV | slow, 85 C | met | pre |
-| measure_current | <= 400 uA | 213.3 uA over the product's sequence (logic not counted) | tt | met | pre |
-| gated_leakage | <= 50 nA | 22.2 nA | fast, 85 C | met | pre |
-| function_typical | >= 0.05 %/mV | 0.140 %/mV (fresh 43, aged 40 in a 16-cycle window) | tt | met | pre |
-| function_corners | 0 failures | 0 at every corner (fresh 21 to 61, delta -2 to -4; P, ~P and P read back) | all | met | pre |
-| peak_loop_stability | >= 45 deg | 59.8 tt, 64.4 slow, 51.4 fast, 61.2 sf, 54.2 fs, each at 75 nA of charge | all | met | pre |
-| bias_startup | >= 1 uA | 1.25 to 2.75 uA (worst slow) | all | met | pre |
-| pkd_droop (own) | <= 1 mV | 0.28 fast, 0.09 fs | fast, fs at 85 C | met | pre |
+| shift20 | >= 1 % | 2.88 tt, 4.12 slow, 2.66 fast, 3.29 fs; 3.24 sf from a run voided by a 'timestep too small' | all | open | CI of af42833 |
+| monotonic | >= 0 % | smallest step 1.30 tt, 1.83 slow, 0.91 fast, 0.48 fs; 1.29 sf from the voided run | all | open | CI of af42833 |
+| read50 | <= 15 mV | missed: 22.5 mV at 27 C sample 6; the other 20 measured runs 0.25 to 7.67 mV; sample 3 voided at the flip at -20, 27 and 85 C | tt, 8 samples, -20/27/85 C | open | CI of af42833 |
+| read50_corners | <= 15 mV | 0.05 to 7.77 mV in eleven runs (worst sf -20 C); sf 27 C voided at the flip | slow, fast, sf, fs at -20/27/85 C | open | CI of af42833 |
+| read5 (stretch) | <= 2 mV | 0.29 to 2.08 mV in seven samples (sample 3 voided) | tt 27 C, 8 samples | printed | CI of af42833 |
+| ripple | < 5 mV | 4.50 tt, 7.69 slow, 9.92 fast, 6.63 sf, 6.10 fs, against a quarter of a 20 mV run's change | all | open | CI of af42833 |
+| header_drop | <= 10 mV | 0.95 mV | slow, 85 C | met | CI of af42833 |
+| measure_current | <= 400 uA | 213.3 uA over the product's sequence (logic not counted) | tt | met | CI of af42833 |
+| gated_leakage | <= 50 nA | 22.2 nA | fast, 85 C | met | CI of af42833 |
+| function_typical | >= 0.05 %/mV | 0.140 %/mV (fresh 43, aged 40 in a 16-cycle window) | tt | met | CI of af42833 |
+| function_corners | 0 failures | 0 at every corner (fresh 21 to 61, delta -2 to -4; P, ~P and P read back) | all | met | CI of af42833 |
+| peak_loop_stability | >= 45 deg | 59.8 tt, 64.4 slow, 51.4 fast, 61.2 sf, 54.2 fs, each at 75 nA of charge | all | met | CI of af42833 |
+| bias_startup | >= 1 uA | 1.25 to 2.75 uA (worst slow) | all | met | CI of af42833 |
+| pkd_droop (own) | <= 1 mV | 0.28 fast, 0.09 fs | fast, fs at 85 C | met | CI of af42833 |
 | cal_fresh (own) | <= 2 % | k = 0.659 regenerated from the cal run at tt (moved 4.27 % from 0.689 before), supply correction 1.242 at 1.08 V and 0.917 at 1.32 V | tt | met | make calibrate |
-| logic_reset | 0 unknown | 0 | - | met | sim |
-| flow_setup / flow_hold / flow_violations | >= 0 / >= 0 / 0 | 0.331 ns / 0.114 ns / 0 | slow and fast libraries | met | sim |
+| logic_reset | 0 unknown | 0 | - | met | CI of af42833 |
+| flow_setup / flow_hold / flow_violations | >= 0 / >= 0 / 0 | 0.331 ns / 0.114 ns / 0 | slow and fast libraries | met | CI of af42833 |
 | kw_ivs (kw_ivs.toml) | DRC, LVS, 1.70 <= G <= 1.78 | 0 errors, match, G 1.732 to 1.745 | tt, slow, fast | met | CI of d2e80cf |
 | kw_pkd (kw_pkd.toml) | DRC, LVS, capture within 3 % | 0 errors, match, 0.90 to 1.10 % | tt, slow, fast | met | signoff run of 13b8857 |
 | model_agreement, logic_bench | | not built | | open | |
@@ -65,14 +65,17 @@ numerical: at the onset of a cell's flip a Newton attempt overflows, and because
 models are evaluated at the last iterate, every smaller retry starts from the NaN it left;
 ngspice stops with 'timestep too small' and signoff voids the run, although the bench's rerun
 with a 0.5 ns step finishes (doc/failures.rst, "Runs voided at the cells' flip"). Which runs
-stop changes with any change to the circuit or the settings: on 6e12f07 chan at sf, read at tt
+stop changes with any change to the circuit or the settings: on af42833 chan at sf, read at tt
 sample 3 (-20, 27 and 85 C) and at sf 27 C. The ripple through kw_bias (met at tt only) and one
-mismatch sample that reads 50 mV as 72.5 mV at 27 C are the other open rows. The whole circuit's
+mismatch sample that reads 50 mV as 72.5 mV at 27 C are the other open rows; that sample's
+miss is the benches' 1 ns largest step, which lumps seven or eight cells' flips into one step
+(at 0.05 ns its cells flip one by one and it moves like the other samples; doc/failures.rst,
+"One mismatch sample reads 50 mV as 72.5 mV"). The whole circuit's
 fresh count at tt (43 in 16 cycles) agrees with chan's f(0) (138.2 MHz, 44.2 counts) within the
 count's quantisation and the window's first synchronised edge.
 
-The clean-clone `.ci/run` of 6e12f07 (empty HOME, CI=true) exited 0 in 87 minutes on 8 cores
-(the sign-off's spec group 5086 s), far over the 30-minute aim, with read's 36 runs of four or
+The clean-clone `.ci/run` of af42833 (empty HOME, CI=true) exited 0 in 88 minutes on 8 cores
+(the sign-off's spec group 5179 s), far over the 30-minute aim, with read's 36 runs of four or
 five transients the largest part: kalagewatch SIGNOFF OPEN (13 of 20 spec items passed, every
 failure on the pending list, both planted faults caught), kw_ivs and kw_pkd SIGNOFF PASS. Its
 notes say that chan at slow, read at slow -20 C and ripple at slow reached their operating point
@@ -98,7 +101,7 @@ Records outside CI, each from its own make target (outside the sign-off configur
 
 ## Levels
 
-The whole channel at 0 mV of aging (chan, CI of 6e12f07, extracted kw_ivs and kw_pkd; sf from
+The whole channel at 0 mV of aging (chan, CI of af42833, extracted kw_ivs and kw_pkd; sf from
 the log of its run voided at 60 mV):
 
 | Quantity | tt | slow | fast | sf | fs |
