@@ -296,6 +296,29 @@ flip whatever the step. The kit's models then meet an unbounded update with no l
 would have to be tens of femtofarads to keep C/h above the cell's gain at these steps, far
 beyond a drawn cell's, so that remedy was not run either.
 
+A 0.05 ns largest step in every transient of the channel's measurement (``benches/kw_measure.ctl``
+only, on a worktree of 8bd3be0), run first through ``signoff sim`` and then, because signoff
+ends a read run after its 20 minutes, as ngspice alone on the same decks:
+
+- read at tt, 27 C, sample 3, voided at 1 ns in the clean-clone run of af42833, went through all
+  its transients and reads 50 mV as 51.34 mV and 5 mV as 5.19 mV with the committed k.
+- Sample 6's whole deck at that step reads 50 mV as 52.28 mV (next note), where 1 ns read
+  72.53 mV.
+- chan at sf, voided at its 60 mV run at 1 ns in the clean-clone run of af42833, went through
+  0 to 60 mV with no stop (f 110.255, 108.479, 106.692, 104.896, 103.091, 101.275 and
+  99.454 MHz): shift20 3.23 %, the smallest 10 mV step 1.61 % of f(0) so far. The 70 to
+  100 mV runs were still going when this was written.
+- chan at tt gave f 138.483, 136.347 and 134.203 MHz at 0, 10 and 20 mV (138.188, 136.013 at
+  1 ns), a shift20 of 3.09 % against 2.88 %, before the run was ended to free its core; the step moves f by about
+  0.2 % and k would have to be refitted.
+- A transient took 5 to 10 minutes with two to six runs sharing the cores; sample 6's first
+  transient took about 12 minutes against about 8 at 1 ns, eight runs sharing the cores each
+  time, about 1.5 times. chan and read would each need a longer allowance in the sign-off
+  configuration.
+
+The finer step is not yet in the benches: it needs every channel row, k and the pending list
+run again in one clean-clone run.
+
 Peak-detector loop margin lost in the layout
 --------------------------------------------
 

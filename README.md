@@ -70,7 +70,10 @@ sample 3 (-20, 27 and 85 C) and at sf 27 C. The ripple through kw_bias (met at t
 mismatch sample that reads 50 mV as 72.5 mV at 27 C are the other open rows; that sample's
 miss is the benches' 1 ns largest step, which lumps seven or eight cells' flips into one step
 (at 0.05 ns its cells flip one by one and it moves like the other samples; doc/failures.rst,
-"One mismatch sample reads 50 mV as 72.5 mV"). The whole circuit's
+"One mismatch sample reads 50 mV as 72.5 mV"). At that step, run as ngspice alone on the
+sign-off's decks, sample 6 reads 50 mV as 52.28 mV and sample 3 at 27 C, voided at 1 ns, as
+51.34 mV; the step is not in the benches yet, because every channel row and k would have to be
+run again with it. The whole circuit's
 fresh count at tt (43 in 16 cycles) agrees with chan's f(0) (138.2 MHz, 44.2 counts) within the
 count's quantisation and the window's first synchronised edge.
 
