@@ -306,8 +306,8 @@ ends a read run after its 20 minutes, as ngspice alone on the same decks:
   72.53 mV.
 - chan at sf, voided at its 60 mV run at 1 ns in the clean-clone run of af42833, went through
   0 to 60 mV with no stop (f 110.255, 108.479, 106.692, 104.896, 103.091, 101.275 and
-  99.454 MHz): shift20 3.23 %, the smallest 10 mV step 1.61 % of f(0) so far. The 70 to
-  100 mV runs were still going when this was written.
+  99.454 MHz): shift20 3.23 %, the smallest 10 mV step 1.61 % of f(0) over those runs. The 70 to
+  100 mV runs were not run: the deck was ended after its 60 mV run for want of time.
 - chan at tt gave f 138.483, 136.347 and 134.203 MHz at 0, 10 and 20 mV (138.188, 136.013 at
   1 ns), a shift20 of 3.09 % against 2.88 %, before the run was ended to free its core; the step moves f by about
   0.2 % and k would have to be refitted.
