@@ -32,9 +32,9 @@ Every figure below is from a simulation with kw_ivs and kw_pkd as extracted from
 and the other blocks as schematics with estimated wire loads. The last column names the run.
 "CI of af42833" is the sign-off run inside the clean-clone `.ci/run` of af42833 with an empty
 HOME; every figure the README takes from it was compared with the clean-clone run of 6e12f07
-before it and is the same (the decks did not change in between). "pre" is a `signoff sim` of that bench on 73bb045, run
-before that earlier CI. "CI of d2e80cf" is the clean-clone run before the peak detector's
-repair. Rows marked open are in `signoff/pending` with their reason.
+before it and is the same (the decks did not change in between). "CI of d2e80cf" is the
+clean-clone run before the peak detector's repair. Rows marked open are in `signoff/pending`
+with their reason.
 
 | Row | Limit | Result | Corners | Status | Run |
 |---|---|---|---|---|---|
