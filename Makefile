@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := rtl/kw_ctrl.sv
 
-.PHONY: all netlists layout rules top calibrate blocks crossings crossings-chan noise c4 unit logic signoff test clean
+.PHONY: all netlists layout rules top calibrate blocks crossings crossings-chan noise c4 uneven unit logic signoff test clean
 
 all: netlists layout top
 
@@ -115,6 +115,13 @@ NOISE_DIR := build/noise
 noise: netlists layout
 	set -o pipefail; signoff sim benches/noise.toml noise --corner tt -j 1 --out $(NOISE_DIR) | tee build/noise.txt
 	$(PYTHON) scripts/post_noise.py $(NOISE_DIR)/spec/noise/tt/run.log
+
+# Readings of a row whose cells age unevenly, at tt 27 C (benches/uneven.toml)
+UNEVEN_DIR := build/uneven
+uneven: netlists layout
+	@mkdir -p $(UNEVEN_DIR)
+	set -o pipefail; signoff sim benches/uneven.toml uneven --corner tt -j 1 --out $(UNEVEN_DIR)/sim | tee $(UNEVEN_DIR)/sim.txt
+	set -o pipefail; $(PYTHON) scripts/post_uneven.py $(UNEVEN_DIR)/sim/spec/uneven/tt/run.log | tee $(UNEVEN_DIR)/table.txt
 
 unit:
 	$(PYTHON) -m pytest -q tests
