@@ -54,6 +54,13 @@ with ``r(VDDA)`` the sensitivity at the reading's array supply relative to 1.20 
 between the committed points at 1.08 and 1.32 V. ``k`` and ``r`` are written by
 ``make calibrate`` to ``cal/kcal.inc`` from the cal bench at tt.
 
+The calibration assumes that the stressed pull-ups of the row shifted alike. When the cells age
+unevenly, a reading is weighted toward the most-aged pull-ups rather than averaged over the row.
+At tt and 27 C, four of the 16 cells at 100 mV with the rest fresh read 94.4 mV, and one cell at
+100 mV reads 30.2 mV (``make uneven`` on a0e8031). You should therefore take a reading as the
+shift of the row's few weakest pull-ups, which set its write margin, and not as its mean shift.
+The document "Uneven aging" gives the other cases.
+
 The factor k changes with process, because the array-supply step also moves the unaged
 opposite pull-up, the driven bit line and the access device. The cal bench at each corner's
 process, at 27 C with both supplies at 1.20 V (``signoff sim signoff/kalagewatch.toml cal

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 VOIDING = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|stopped at", re.IGNORECASE)
 
-# case: (mean, largest) shift in mV that the deck must have applied
+# mean and largest shift in mV that each case must hold
 CASES = {
     "fresh": (0.0, 0.0),
     "uniform": (50.0, 50.0),
