@@ -3,7 +3,7 @@ Memory row block bench
 * sequence of kw_ctrl at a 50 MHz clk, as in benches/kw_stim.spice
 .param tclk=20n t_start=40n
 .param t_pw=5n t_data=30n
-.param bias_cycles=10 rail_cycles=10 reset_cycles=3 gap_cycles=2
+.param bias_cycles=50 rail_cycles=10 reset_cycles=3 gap_cycles=2
 .param write_cycles=75 settle_cycles=5
 .param t_test={t_start + bias_cycles*tclk}
 .param t_twr={t_test + (rail_cycles + reset_cycles + gap_cycles)*tclk}

@@ -12,10 +12,10 @@
 
 .control
 set num_threads=1
-save v(vco_out) v(vddm) v(vrs) v(xtop.xmon.viv) v(xtop.xmon.hold) v(xtop.xmon.vz) v(xtop.xrow.xc2.q)
+.include $ROOT/benches/kw_save.ctl
 
 .include $ROOT/benches/kw_drawn.ctl
-let t_first_stop = t_win_cs + 200e-9
+let t_first_stop = t_win_cs + 150e-9
 set t_stop = "$&t_first_stop"
 
 * the die's 27 C, 1.20 V conditions whatever the corner's own

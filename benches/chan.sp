@@ -3,12 +3,12 @@
 
 .control
 set num_threads=1
-save v(vco_out) v(vddm) v(vrs) v(xtop.xmon.viv) v(xtop.xmon.hold) v(xtop.xmon.vz) v(xtop.xrow.xc2.q)
+.include $ROOT/benches/kw_save.ctl
 
 .include $ROOT/benches/kw_drawn.ctl
 
-* stop 12 periods into the window; the first shift guesses 60 MHz
-let t_first_stop = t_win_cs + 200e-9
+* stop 8.5 periods into the window; the first shift guesses 57 MHz
+let t_first_stop = t_win_cs + 150e-9
 set t_stop = "$&t_first_stop"
 
 foreach shift 0 10 20 30 40 50 60 70 80 90 100

@@ -13,6 +13,7 @@ bvrs vrs 0 v=v(vdda)-v(xtop.xmon.vsns)
 btemp temp_now 0 v=temper
 
 .include $ROOT/benches/kw_options.spice
+.include $ROOT/benches/kw_stepctl.spice
 
 * defined start: the gated blocks' inner supplies begin discharged, as after a long idle
 .ic v(xtop.xmon.xvco.vddv)=0 v(xtop.xmon.xbias.vddb)=0

@@ -1,30 +1,22 @@
 * one measurement of the channel, printed under $tag
-tran 1n $t_stop 0 1n
-
-* rerun a transient that stopped short with a finer step, which moves it off the failing point
-let t_end = time[length(time) - 1]
-let t_want = 0.999 * $t_stop
-if t_end lt t_want
-  echo "$tag: transient stopped at $&t_end, rerunning with a 0.5 ns step"
-  tran 1n $t_stop 0 0.5n
-end
+.include $ROOT/benches/kw_tran.ctl
 let vh = 0.5 * v(vddm)[0]
 let t_first = -1
 let t_last = -1
 meas tran t_first when v(vco_out)=vh rise=2 from=$&t_win_cs
-meas tran t_last when v(vco_out)=vh rise=10 from=$&t_win_cs
+meas tran t_last when v(vco_out)=vh rise=6 from=$&t_win_cs
 
 * rerun a measurement that ended short of edges, 400 ns into the window
 if t_last lt 0
-  echo "$tag: fewer than 10 VCO edges in the window, rerunning longer"
+  echo "$tag: fewer than 6 VCO edges in the window, rerunning longer"
   let t_long = t_win_cs + 400e-9
   set t_stop = "$&t_long"
-  tran 1n $t_stop 0 1n
+  .include $ROOT/benches/kw_tran.ctl
   let vh = 0.5 * v(vddm)[0]
   let t_first = -1
   let t_last = -1
   meas tran t_first when v(vco_out)=vh rise=2 from=$&t_win_cs
-  meas tran t_last when v(vco_out)=vh rise=10 from=$&t_win_cs
+  meas tran t_last when v(vco_out)=vh rise=6 from=$&t_win_cs
 end
 
 * capture: V(RS) and VIV at their tops, HOLD when the ring starts
@@ -43,14 +35,11 @@ echo "sig_{$tag}_mv = $&sig_mv"
 echo "held_{$tag} = $&held"
 echo "geff_{$tag} = $&gain_eff"
 
-* the test write must have flipped the row (cell 2 holds 1 in P, 0 in ~P)
-meas tran q_before find v(xtop.xrow.xc2.q) at=$&t_twr_cs
-meas tran q_after find v(xtop.xrow.xc2.q) at=$&t_twr_end_cs
-let q_held = 1 - held_inverse_cs
-let flipped = ((q_before gt 0.5 * vdda_cs) eq q_held) and ((q_after gt 0.5 * vdda_cs) ne q_held)
+* the test write must have flipped every cell from the held pattern
+.include $ROOT/benches/kw_flips.ctl
 echo "flipped_{$tag} = $&flipped"
 if flipped eq 0
-  echo "$tag: the test write did not flip the row from its held pattern"
+  echo "$tag: the test write flipped $&flips of the 16 cells from the held pattern"
   let t_last = -1
 end
 
@@ -58,12 +47,14 @@ end
 let ibias_ua = 1e6 * abs(@n.xtop.xmon.xbias.xmn1.nsg13_lv_nmos[ids])
 echo "ibias_{$tag}_ua = $&ibias_ua"
 
-* mean frequency over 8 periods after the window opens; size the next run from it
+* mean frequency over 4 periods after the window opens; size the next run from it
+* Four periods give f within 0.01 % of eight, and 8.5 periods of this run's f still hold six
+* rising edges after a 16 % fall of f.
 if t_last gt 0
-  let f_mhz = 8 / (t_last - t_first) / 1e6
+  let f_mhz = 4 / (t_last - t_first) / 1e6
   echo "f_{$tag}_mhz = $&f_mhz"
-  let t_next = t_win_cs + 12 / (f_mhz * 1e6)
+  let t_next = t_win_cs + 8.5 / (f_mhz * 1e6)
   set t_stop = "$&t_next"
 else
-  echo "$tag: no frequency, the VCO gave fewer than 10 edges in the window"
+  echo "$tag: no frequency, the VCO gave fewer than 6 edges in the window"
 end

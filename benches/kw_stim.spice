@@ -1,11 +1,9 @@
 * kalagewatch channel stimulus, timed as kw_ctrl sequences a measurement
 
-* sequence at a 50 MHz clk, in clk cycles as kw_ctrl counts them
-* The bias settle is 10 cycles here against kw_ctrl's 50, because the fresh run at tt held the
-* same signal with both (124.451 mV) and the quiet microsecond costs a fifth of a run.
+* sequence at a 50 MHz clk, in clk cycles as kw_ctrl counts them (its default BIAS_CYCLES)
 .param tclk=20n t_start=40n
 .param t_pw=5n t_data=30n
-.param bias_cycles=10 rail_cycles=10 reset_cycles=3 gap_cycles=2
+.param bias_cycles=50 rail_cycles=10 reset_cycles=3 gap_cycles=2
 .param write_cycles=75 settle_cycles=5 run_cycles=2
 .param t_test={t_start + bias_cycles*tclk}
 .param t_rst={t_test + rail_cycles*tclk}

@@ -8,12 +8,13 @@
 
 .control
 set num_threads=1
-save v(vco_out) v(vddm) v(vrs) v(xtop.xmon.viv) v(xtop.xmon.hold) v(xtop.xmon.vz) v(xtop.xrow.xc2.q) v(temp_now)
+.include $ROOT/benches/kw_save.ctl
+save v(temp_now)
 
 .include $ROOT/benches/kw_drawn.ctl
 let vdda_run = vdda_cs
 echo "vdda_run_v = $&vdda_run"
-let t_first_stop = t_win_cs + 200e-9
+let t_first_stop = t_win_cs + 150e-9
 set t_stop = "$&t_first_stop"
 
 * fresh and aged at the run's supply and temperature

@@ -13,7 +13,7 @@ save v(temp_now)
 .include $ROOT/benches/kw_drawn.ctl
 let vdda_run = vdda_cs
 echo "vdda_run_v = $&vdda_run"
-let t_first_stop = t_win_cs + 200e-9
+let t_first_stop = t_win_cs + 150e-9
 set t_stop = "$&t_first_stop"
 
 * Cells are picked by the side of their stressed pull-up, because the word line is one node
@@ -55,7 +55,6 @@ foreach case 0 1 2 3 4 5
 
   .include $ROOT/benches/kw_age_cells.ctl
   .include $ROOT/benches/kw_measure.ctl
-  .include $ROOT/benches/kw_flips.ctl
   if $case eq 0
     let temp_run = v(temp_now)[0]
     echo "temp_run_c = $&temp_run"
@@ -70,7 +69,6 @@ alter vdda dc = v_step
 set tag = cv
 .include $ROOT/benches/kw_age_cells.ctl
 .include $ROOT/benches/kw_measure.ctl
-.include $ROOT/benches/kw_flips.ctl
 let dv_mv = 1000 * dv_cal_cs
 echo "dv_cal_mv = $&dv_mv"
 .endc

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had no part in it, working concrete
 cases through it by reading. A second reading of the plan added cases C1 to C4. Findings R9 to
 R20 and R26 came from a review of the first whole-channel cut, read as netlists and waveforms with
-short transients at four corners, and R21 to R25 from a review of the revised plan. Each finding
+short transients at four corners, R21 to R25 from a review of the revised plan, and R27 to R33
+from a review of the channel benches, their numerics and their cost. Each finding
 below is kept with its severity, the fix taken and the test or run that covers it. Where the
 covering run is not built yet, the item is listed in ``signoff/pending``.
 
@@ -169,6 +170,69 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
      - every row at slow
      - The gated blocks' inner supplies start discharged (.ic), and every channel run prints the bias core's current.
      - chan and read at slow print the bias current
+   * - R27
+     - kw_ivs's pedestal VZ is a copy of kw_bias's core current, which a 20 mV, 10 MHz ripple
+       on VDDM moves 1.56 % at sf. kw_pkd holds VIV's crest with that ripple in it while VZ
+       stays live over the window, so HOLD - VZ moves about as much as 5 mV of shift.
+     - blocks ripple at every corner but tt
+     - None merged yet. Four filters of kw_bias's outputs are recorded in
+       ``doc/failures.rst`` ("Supply ripple through the bias"); the last one misses at fast.
+       The row stays in ``signoff/pending`` with its figures.
+     - ripple at every corner, with its floor (R28)
+   * - R28
+     - The ripple figure could not be told from numerics: the bench ran its own 1 ns step,
+       settled the bias 10 cycles where kw_ctrl uses 50, and had no flip or bias check.
+     - ripple figure not trustworthy
+     - The bench runs the channel's step control (``benches/kw_tran.ctl``) and the
+       controller's 50-cycle settle (``benches/kw_stim.spice`` now follows kw_ctrl's
+       BIAS_CYCLES; HOLD - VZ at tt moved 0.001 mV and the run's Newton iterations 0.5 %), checks
+       all 16 flips and prints the bias current, and runs zero-amplitude copies at the same four
+       phases, whose largest change is printed beside the figure as ``floor_mv``.
+     - ripple at every corner
+   * - R29
+     - The ``.noise`` estimate of the reading noise is 3.06 mV rms against the plan's 1 mV,
+       mostly kw_ivs's output noise held while the peak loop tracks at 38.8 MHz.
+     - blocks the plan's noise budget
+     - None yet. The estimate stays in ``signoff/pending`` as noise_estimate.
+     - ``make noise`` at tt
+   * - R30
+     - Only cell 2's flip was checked, so a run in which another cell did not flip could still
+       give shift20, monotonic or read50 a figure.
+     - could pass a failed test write
+     - ``benches/kw_flips.ctl`` checks all 16 storage nodes before and after the test write in
+       every measurement of ``kw_measure.ctl`` and in the ripple bench; a run in which any cell
+       did not flip gives no frequency. top reads ~P back after the test write, which fails on
+       any cell that did not flip.
+     - chan, read, ripple, cal (``flips_*`` figures); top (function rows)
+   * - R31
+     - kw_ivs's current conveyor and kw_vco's V-to-I followers had no loop-gain bench.
+     - the specification's stability requirement
+     - ``benches/ivs_loop.sp`` breaks kw_ivs at M5's gate and ``benches/vco_loop.sp`` kw_vco
+       at the feedback devices' gates (Tian's probes, placed by ``scripts/loop_bench.py`` in the
+       extracted or schematic netlist), biased by kw_bias. Rows ivs_loop_stability and
+       vco_loop_stability, at least 45 deg at every corner. Worst margins: kw_ivs 77.3 deg
+       (fast, 550 uA), kw_vco 48.0 deg (slow, VZ follower at 150 mV), no change needed.
+     - ivs_loop and vco_loop at every corner
+   * - R32
+     - The clean-clone CI took 88 minutes on 8 cores. One chan transient cost about 20000
+       Newton iterations, a fifth of its points forced by the 1 ns largest step through quiet
+       time and more than half in the running ring.
+     - no room for the model bench; a 2-core machine could not land
+     - A 10 ns largest step outside the flips, the frequency over four VCO periods instead of
+       eight with the run stopped 8.5 periods into the window, and the first run stopped
+       150 ns into it instead of 200 ns.
+     - the cost table of the README, from the clean-clone CI run
+   * - R33
+     - Every channel figure is taken from the held value, which moved with the step control
+       (HOLD - VZ 124.41 to 125.26 mV, the 50 mV change of f 7.17 to 8.45 % at tt), and at 1 ns
+       one sample lumped eight flips into one step and read 50 mV as 72.5 mV.
+     - shift20, read50 and k not converged
+     - The step control of ``benches/kw_stepctl.spice``: a sine gated on by V(RS) holds the step
+       near 0.14 ns through the fold and the flips, and copies of the 32 storage nodes let
+       truncation error control see each flip. Its convergence is recorded in
+       ``doc/convergence.rst``. kw_pkd's stop holds the same value for drops of 0.1 to 10 ns,
+       so it was not changed.
+     - ``doc/convergence.rst``; chan, read, cal
    * - C1
      - One S27 from the typical chain at 1.20 V reads 50 mV as about 38 mV at ff, 1.32 V,
        85 C and about 70 mV at slow, 1.08 V, -20 C, because the slope changes with process

@@ -457,7 +457,78 @@ sample at 0.05 ns (its calibration step included, read by scripts/post_read.py w
 committed k = 0.659) reads 50 mV as 52.28 mV, an error of 2.28 mV, and 5 mV as 5.11 mV, where
 the 1 ns deck read 72.53 and 4.56 mV; k itself was fitted on 1 ns runs and was not refitted.
 
-The fix is a largest step of 0.05 ns through the test write in every channel deck. Its first
-transient took about 1.5 times as long as at 1 ns here, and every channel row, the
-calibration constant k and the flip voids of 'Runs voided at the cells' flip' would have to be
-run again with it. That is not done yet, and read50 stays open with its CI figure.
+The fix is the gated step control of the next note, which holds the step near 0.14 ns through
+the flips in every channel deck. With it the sample's cells flip one by one and its 50 mV run
+moves f by 8.11 % (127.702 to 117.350 MHz), against 8.09 % at 0.05 ns.
+
+Held value set by the time step
+-------------------------------
+
+The channel's figures moved with the simulator's step control by more than the criterion of a
+converged capture allows. One transient of chan at tt (ngspice alone on the sign-off deck,
+extracted kw_ivs and kw_pkd) gave these values of HOLD - VZ at 0 and 50 mV of shift and the
+50 mV change of f:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step control
+     - HOLD - VZ at 0 / 50 mV, mV
+     - 50 mV change of f, %
+     - Newton iterations at 0 mV
+   * - 1 ns largest step (the benches before)
+     - 124.790 / 114.320
+     - 7.913
+     - 20181
+   * - 10 ns largest step
+     - 119.872 / not run
+     - not run
+     - 16726
+   * - chgtol = 1e-16, 1 ns
+     - 125.256 / 114.789
+     - 7.921
+     - 37132
+   * - chgtol = 1e-16, 2 ns
+     - 124.847 / 113.730
+     - 8.446
+     - not read
+   * - 0.1 ns largest step
+     - 124.865 / 114.612
+     - 7.808
+     - 58100
+   * - 0.05 ns largest step
+     - 124.880 / 114.634
+     - 7.774
+     - 103809
+
+The top of the row current is the fold of the first cell's flip, where the current rises as
+the square root of the time left to the fold. A step of 1 or 2 ns lets a cell leave the fold
+early on a numerical error, so the peak taken, and with it HOLD, depends on the step. With a
+10 ns largest step the whole row flipped about 20 ns early and V(RS) topped at 70.42 mV
+instead of 72.23 mV. The ring's frequency at a given HOLD also depends on the step near 0.1 %
+(0.1 and 0.05 ns give the same HOLD within 0.015 mV and f 138.327 and 138.483 MHz), but that
+factor is the same in a fresh and an aged run of one control.
+
+Attempts:
+
+- A chgtol of 1e-16 C, below a storage node's charge swing, so that truncation error control
+  sees the cells. It stopped at no flip, but the 50 mV change still moved from 7.92 to 8.45 %
+  when the largest step went from 1 to 2 ns, and it costs 1.8 times the iterations because the
+  ring's nodes then need more steps as well.
+- A 1 pF load on VIV and VZ in kw_monitor (an 18 ns pole with R_OUT), so that the peak detector
+  sees a smoothed top. HOLD - VZ fell to 116.3 mV and the 50 mV change still moved from 7.48 to
+  8.08 % between 1 and 2 ns with chgtol = 1e-16. Not kept.
+- Changing chgtol between a `stop` and a `resume` of one transient, to keep it small only
+  through the capture. ngspice reads the tolerances when the analysis starts, so the resumed
+  part ran with the old value (the same 9327 points). Not usable.
+- A step control of the bench (``benches/kw_stepctl.spice``): a sine on a node of its own,
+  gated on by an envelope of V(RS), holds the step near 0.14 ns from the ramp's last part
+  through every flip, and a 10 ns largest step serves the rest. At 250 MHz the one transient
+  gave 124.870 / 114.608 mV and 7.743 %, within 0.03 mV of the 0.05 ns run, at 25490
+  iterations; at 125 MHz 124.831 / 114.594 mV and 7.733 % at 21326 iterations. This is the
+  fix. Its convergence over whole benches is recorded in ``doc/convergence.rst``.
+
+The held value does not depend on the drop's speed on its own. The design review's finding R33
+records kw_pkd alone (extracted, tt, pkd_capture's 120 mV ramp over 2 us, 0.02 ns step) holding
+118.857, 118.867, 118.887 and 118.921 mV for drops of 0.1, 0.5, 2 and 10 ns, a 0.05 % spread;
+that run is not repeated in the benches. kw_pkd's stop was not changed.

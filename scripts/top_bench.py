@@ -42,6 +42,15 @@ def aging_lines(shift_v):
     return "\n".join(lines)
 
 
+def largest_step():
+    """Largest time step of the channel decks, read from their transient line"""
+    text = (ROOT / "benches/kw_tran.ctl").read_text()
+    found = re.search(r"^tran \S+ \$t_stop 0 (\S+)$", text, re.M)
+    if not found:
+        raise SystemExit("top_bench: no largest step in benches/kw_tran.ctl")
+    return found.group(1)
+
+
 def initial_state():
     # Start every cell in the complement of the pattern so the first write really flips it
     lines = []
@@ -95,14 +104,17 @@ aout [{' '.join('l_' + n for n in digital_out)}] [{' '.join('b_' + n for n in di
 
 {initial_state()}
 
-* the aged run's operating point at slow, -20 C needs the channel's 1 Tohm shunt
+* the channel's options and step control; the aged run's operating point at slow, -20 C
+* needs the 1 Tohm shunt
+bvrs vrs 0 v=v(vdda)-v(xtop.xmon.vsns)
 .include {ROOT}/benches/kw_options.spice
+.include {ROOT}/benches/kw_stepctl.spice
 
 .control
 set num_threads=1
 save v(vco_out) v(xtop.xmon.hold) v(xtop.xmon.vz) v(test) v(en) v(run)
 {aging_lines(shift_mv / 1000.0)}
-tran 1n {STOP_US}u 0 10n
+tran 1n {STOP_US}u 0 {largest_step()}
 meas tran hold_max max v(xtop.xmon.hold)
 echo "hold_max = $&hold_max"
 let vh = 0.5 * vecmax(v(en))
@@ -126,6 +138,7 @@ def run(tag, header, netlist, shift_mv, fresh, workdir):
     spiceinit = workdir / ".spiceinit"
     env = dict(os.environ, SPICE_USERINIT_DIR=str(workdir))
     print(f"top_bench: {tag} run, shift {shift_mv} mV, fresh {fresh}", flush=True)
+    print(f"cost: transient to {STOP_US * 1e-6:g} s", flush=True)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "kw_top.sp"], cwd=folder, env=env, stdout=log,
                                 stderr=subprocess.STDOUT, timeout=RUN_TIMEOUT_S)
