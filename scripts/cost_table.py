@@ -11,10 +11,14 @@ TRANSIENT = re.compile(r"^cost: transient to (\S+) s\s*$", re.M)
 
 def run_cost(folder):
     """Transients, simulated seconds and wall seconds of one run folder"""
-    log = folder / "run.log"
-    start = folder / "run.log.cmd"
-    if not log.exists() or not start.exists():
-        raise ValueError(f"{folder}: no run.log or run.log.cmd")
+    # A deck's run writes run.log, a command bench's command.log, each beside its .cmd
+    for name in ("run.log", "command.log"):
+        log = folder / name
+        start = folder / f"{name}.cmd"
+        if log.exists() and start.exists():
+            break
+    else:
+        raise ValueError(f"{folder}: no run.log or command.log with its .cmd")
     stops = []
     for raw in TRANSIENT.findall(log.read_text(errors="replace")):
         try:

@@ -12,12 +12,12 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import cost_table  # noqa: E402
 
 
-def make_run(folder, stops, seconds):
+def make_run(folder, stops, seconds, name="run.log"):
     folder.mkdir(parents=True)
-    command = folder / "run.log.cmd"
+    command = folder / f"{name}.cmd"
     command.write_text("ngspice -b run.sp\n")
     lines = [f"cost: transient to {stop} s" for stop in stops]
-    log = folder / "run.log"
+    log = folder / name
     log.write_text("\n".join(["f_s0_mhz = 100"] + lines) + "\n")
     os.utime(command, (1000.0, 1000.0))
     os.utime(log, (1000.0 + seconds, 1000.0 + seconds))
@@ -28,7 +28,7 @@ def test_sums_and_longest_in_both_orders(tmp_path):
     make_run(tmp_path / "chan" / "a", [2e-6, 3e-6], 300.0)
     make_run(tmp_path / "chan" / "b", [2.5e-6], 100.0)
     make_run(tmp_path / "read" / "a", [1e-6], 50.0)
-    make_run(tmp_path / "read" / "b", [1e-6, 1e-6], 80.0)
+    make_run(tmp_path / "read" / "b", [1e-6, 1e-6], 80.0, name="command.log")
     rows = cost_table.bench_costs(tmp_path, ["chan", "read"])
     assert rows[0]["runs"] == 2 and rows[0]["transients"] == 3
     assert rows[0]["simulated_us"] == pytest.approx(7.5)

@@ -168,6 +168,8 @@ make crossings    # the block benches at the crossings of benches/crossings.toml
 make crossings-chan   # the whole channel at VDDA 1.32 V with VDDM 1.08 V, ss and sf at -20 C
 make noise        # reading-noise estimate from .noise at tt (benches/noise.toml, doc/datasheet.rst)
 make c4           # fresh counts under P and ~P on one die, nominal and 6 mismatch samples at tt (benches/c4.toml)
+make uneven       # unevenly aged rows read as the product reads them, at tt (benches/uneven.toml, doc/uneven_aging.rst)
+python3 scripts/cost_table.py build/signoff/kalagewatch/spec chan read ripple cal top   # cost of the channel benches after a sign-off run
 ```
 
 `make` prints the fresh count, the 50 mV aged count, delta and the counted shift per mV.
@@ -179,12 +181,21 @@ make c4           # fresh counts under P and ~P on one die, nominal and 6 mismat
 The benches are plain ngspice decks in `benches/`, run by `signoff` at the five corners of
 `signoff/kalagewatch.limits.toml`. The channel decks share `benches/kw_chan_top.spice` and
 `benches/kw_stim.spice`, which holds kw_ctrl's sequence in clk cycles and drives every pin
-through kit buffers, and three control files: `kw_drawn.ctl` reads the stressed pull-ups' drawn
-`delvto`, `kw_age.ctl` sets it to the drawn value plus the shift, and `kw_measure.ctl` runs one
-measurement. Each run first writes P with a normal write, checks that the test write flipped the
-row, prints V(RS), VIV and HOLD at the capture, the held fraction and the bias current, and takes
-f as the mean over eight VCO periods from the window's opening. `scripts/kwmeas.py` holds the
+through kit buffers, and these control files: `kw_drawn.ctl` reads the stressed pull-ups' drawn
+`delvto`, `kw_age.ctl` sets it to the drawn value plus the shift, `kw_measure.ctl` runs one
+measurement, `kw_tran.ctl` its transient and `kw_flips.ctl` the flip check. Each run first
+writes P with a normal write, checks that the test write flipped all 16 cells, prints V(RS), VIV
+and HOLD at the capture, the held fraction and the bias current, and takes f as the mean over
+four VCO periods from the window's second rising edge. `scripts/kwmeas.py` holds the
 measurement code and `tests/` its tests.
+
+Every channel deck, the calibration and the whole-circuit bench use one step control
+(`benches/kw_stepctl.spice`, `doc/convergence.rst`). The top of the row current is the fold of
+the first cell's flip, so the peak taken depends on how the simulator steps through it. A sine
+on a node of its own, gated on by an envelope of V(RS), holds the step near 0.14 ns from the
+ramp's last part through every flip, and copies of the 32 storage nodes onto 1 pF let truncation
+error control see each flip. A 10 ns largest step serves the rest of the run. Neither part loads
+a node of the circuit.
 
 | Bench | What it runs | Rows |
 |---|---|---|
