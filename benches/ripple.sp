@@ -8,44 +8,68 @@
 
 .control
 set num_threads=1
-save v(vco_out) v(vddm) v(vrs)
-
+.include $ROOT/benches/kw_save.ctl
 .include $ROOT/benches/kw_drawn.ctl
+
+* stop 250 ns into the window
 let t_span = t_win_cs + 250e-9
 set t_stop = "$&t_span"
 
-* quiet supply, no shift; the cells' flip marks the capture
-tran 1n $t_stop 0 1n
+* run with a quiet supply and no shift; the cells' flip marks the capture
+set tag = quiet
+.include $ROOT/benches/kw_tran.ctl
+.include $ROOT/benches/kw_flips.ctl
+let ibias_ua = 1e6 * abs(@n.xtop.xmon.xbias.xmn1.nsg13_lv_nmos[ids])
+echo "ibias_{$tag}_ua = $&ibias_ua"
 meas tran vrs_top max v(vrs) from=$&t_twr_cs to=$&t_twr_end_cs
 let vrs_half = 0.5 * vrs_top
 meas tran t_cap when v(vrs)=vrs_half fall=1 from=$&t_twr_cs
-echo "t_cap_ns = $&t_cap"
-wrdata quiet.txt v(vco_out)
+let t_cap_ns = 1e9 * t_cap
+echo "t_cap_ns = $&t_cap_ns"
+wrdata {$tag}.txt v(vco_out)
 let vdd_now = v(vddm)[0]
 echo "vddm_v = $&vdd_now"
 let phase_ref = -360 * ripple_freq_cs * t_cap
 set phase_ref = "$&phase_ref"
 destroy all
 
-* ripple at four phases referred to the capture
+* run each phase referred to the capture with no ripple and with the ripple
+* The zero-amplitude runs keep the source and its phase, so whatever they move f by is the
+* bench's own floor.
 foreach phase 0 90 180 270
   let phase_now = $phase_ref + $phase
-  alter @vripple[sin] = [ 0 $&ripple_amp_cs $&ripple_freq_cs 0 0 $&phase_now ]
-  tran 1n $t_stop 0 1n
-  wrdata ripple{$phase}.txt v(vco_out)
-  destroy all
+  foreach kind zero ripple
+    strcmp kind_cmp $kind zero
+    if $kind_cmp eq 0
+      let amp_now = 0
+    else
+      let amp_now = ripple_amp_cs
+    end
+    alter @vripple[sin] = [ 0 $&amp_now $&ripple_freq_cs 0 0 $&phase_now ]
+    set tag = {$kind}{$phase}
+    .include $ROOT/benches/kw_tran.ctl
+    .include $ROOT/benches/kw_flips.ctl
+    let ibias_ua = 1e6 * abs(@n.xtop.xmon.xbias.xmn1.nsg13_lv_nmos[ids])
+    echo "ibias_{$tag}_ua = $&ibias_ua"
+    wrdata {$tag}.txt v(vco_out)
+    destroy all
+  end
 end
 
-* quiet supply, 20 mV shift: the frequency change of 5 mV is taken as a quarter of it, because
-* the held value scatters by about 1 mV from one shift to the next (chan at fs: 10 mV steps of
-* HOLD from 1.0 to 4.0 mV), so a single 5 mV run can read no change at all
+* run a quiet supply with a 20 mV shift
+* The frequency change of 5 mV is taken as a quarter of it, because the held value scatters by
+* about 1 mV from one shift to the next (chan at fs: 10 mV steps of HOLD from 1.0 to 4.0 mV), so
+* a single 5 mV run can read no change at all.
 alter @vripple[sin] = [ 0 0 $&ripple_freq_cs 0 0 0 ]
 set shift = 20
 echo "ripple_shift_mv = $shift"
 .include $ROOT/benches/kw_age.ctl
-tran 1n $t_stop 0 1n
-wrdata shifted.txt v(vco_out)
+set tag = shifted
+.include $ROOT/benches/kw_tran.ctl
+.include $ROOT/benches/kw_flips.ctl
+let ibias_ua = 1e6 * abs(@n.xtop.xmon.xbias.xmn1.nsg13_lv_nmos[ids])
+echo "ibias_{$tag}_ua = $&ibias_ua"
+wrdata {$tag}.txt v(vco_out)
 echo "t_win_s = $&t_win_cs"
-echo "ripple_runs = 6"
 .endc
 .end

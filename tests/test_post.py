@@ -69,10 +69,40 @@ def test_read_outside_the_calibrated_supply_fails():
         post_read.readings(read_figures(vdda=1.40), CONSTANTS)
 
 
-def write_edges(path, freq, start=0.0, stop=400e-9, step=20e-12):
+def write_ring(path, freq, start=0.0, stop=400e-9, step=20e-12):
+    # a sine crosses mid-supply almost linearly, so the interpolated edges land within femtoseconds
     times = np.arange(start, stop, step)
-    values = np.where(((times * freq) % 1.0) < 0.5, 1.2, 0.0)
+    values = 0.6 + 0.6 * np.sin(2 * np.pi * freq * times)
     np.savetxt(path, np.column_stack([times, values]))
+
+
+def run_post(script, folder):
+    env = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / script)], env=env,
+                          capture_output=True, text=True)
+
+
+def ripple_log(flips=None, bias=None):
+    lines = ["vddm_v = 1.2", "t_win_s = 1e-07", "ripple_shift_mv = 20"]
+    for tag in post_ripple.run_tags():
+        lines.append(f"flips_{tag} = {(flips or {}).get(tag, 16)}")
+        lines.append(f"ibias_{tag}_ua = {(bias or {}).get(tag, 4.68)}")
+    return "\n".join(lines) + "\n"
+
+
+def write_ripple_run(folder, rippled, zeroed, log=None):
+    # 20 mV of shift moves f by 2 MHz, so 0.1 MHz is 1 mV
+    (folder / "run.log").write_text(ripple_log() if log is None else log)
+    write_ring(folder / "quiet.txt", 100e6)
+    write_ring(folder / "shifted.txt", 98e6)
+    for phase, freq in zip(post_ripple.PHASES, rippled):
+        write_ring(folder / f"ripple{phase}.txt", freq)
+    for phase, freq in zip(post_ripple.PHASES, zeroed):
+        write_ring(folder / f"zero{phase}.txt", freq)
+
+
+RIPPLED = (100.05e6, 100.0e6, 99.9e6, 100.0e6)
+ZEROED = (100.0e6, 100.02e6, 99.97e6, 100.0e6)
 
 
 def test_ripple_equivalent_picks_the_worst_phase_in_either_order():
@@ -86,34 +116,78 @@ def test_ripple_with_no_shift_response_fails():
         post_ripple.ripple_equivalent_mv(100.0, [100.1], 100.0, 20.0)
 
 
-def run_post(script, folder):
-    env = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
-    return subprocess.run([sys.executable, str(ROOT / "scripts" / script)], env=env,
-                          capture_output=True, text=True)
-
-
-def test_ripple_post_on_synthetic_run(tmp_path):
-    (tmp_path / "run.log").write_text("vddm_v = 1.2\nt_win_s = 1e-07\nripple_shift_mv = 20\n")
-    write_edges(tmp_path / "quiet.txt", 100e6)
-    for phase, freq in zip(post_ripple.PHASES, (100.05e6, 100.0e6, 99.9e6, 100.0e6)):
-        write_edges(tmp_path / f"ripple{phase}.txt", freq)
-    write_edges(tmp_path / "shifted.txt", 98.0e6)
+def test_ripple_post_prints_the_figure_and_its_floor(tmp_path):
+    write_ripple_run(tmp_path, RIPPLED, ZEROED)
     result = run_post("post_ripple.py", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = kwmeas.parse_figures(result.stdout)
-    assert figures["equiv_mv"] == pytest.approx(1.0, rel=0.05)
+    assert figures["equiv_mv"] == pytest.approx(1.0, rel=0.01)
+    assert figures["floor_mv"] == pytest.approx(0.3, rel=0.01)
+    assert figures["f_per_5mv_mhz"] == pytest.approx(0.5, rel=0.01)
+    assert figures["ripple_mean_offset_mhz"] == pytest.approx(-0.0125, abs=1e-4)
 
 
-def test_ripple_post_with_a_missing_run_fails(tmp_path):
-    (tmp_path / "run.log").write_text("vddm_v = 1.2\nt_win_s = 1e-07\nripple_shift_mv = 20\n")
-    write_edges(tmp_path / "quiet.txt", 100e6)
+def test_ripple_post_prints_a_floor_above_the_figure(tmp_path):
+    write_ripple_run(tmp_path, ZEROED, RIPPLED)
+    result = run_post("post_ripple.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = kwmeas.parse_figures(result.stdout)
+    assert figures["equiv_mv"] == pytest.approx(0.3, rel=0.01)
+    assert figures["floor_mv"] == pytest.approx(1.0, rel=0.01)
+    assert "not told from numerics" in result.stdout
+
+
+@pytest.mark.parametrize("tag", ["quiet", "zero180", "ripple90", "shifted"])
+def test_ripple_post_with_a_cell_not_flipped_gives_no_figure(tmp_path, tag):
+    write_ripple_run(tmp_path, RIPPLED, ZEROED, log=ripple_log(flips={tag: 15}))
+    result = run_post("post_ripple.py", tmp_path)
+    assert result.returncode != 0
+    assert "equiv_mv" not in result.stdout
+    assert tag in result.stderr
+
+
+@pytest.mark.parametrize("current", [0.0, 2.34, 9.36])
+def test_ripple_post_with_a_stray_bias_gives_no_figure(tmp_path, current):
+    write_ripple_run(tmp_path, RIPPLED, ZEROED, log=ripple_log(bias={"ripple270": current}))
+    result = run_post("post_ripple.py", tmp_path)
+    assert result.returncode != 0
+    assert "equiv_mv" not in result.stdout
+
+
+def test_ripple_post_with_a_missing_flip_count_fails(tmp_path):
+    log = ripple_log().replace("flips_zero90 = 16\n", "")
+    write_ripple_run(tmp_path, RIPPLED, ZEROED, log=log)
+    assert run_post("post_ripple.py", tmp_path).returncode != 0
+
+
+def test_ripple_post_with_a_garbled_log_fails(tmp_path):
+    log = ripple_log().replace("ibias_quiet_ua = 4.68", "ibias_quiet_ua = four")
+    write_ripple_run(tmp_path, RIPPLED, ZEROED, log=log)
+    assert run_post("post_ripple.py", tmp_path).returncode != 0
+
+
+def test_ripple_post_with_no_log_fails(tmp_path):
+    write_ripple_run(tmp_path, RIPPLED, ZEROED)
+    (tmp_path / "run.log").unlink()
+    assert run_post("post_ripple.py", tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("name", ["quiet.txt", "zero270.txt", "ripple0.txt", "shifted.txt"])
+def test_ripple_post_with_a_missing_run_fails(tmp_path, name):
+    write_ripple_run(tmp_path, RIPPLED, ZEROED)
+    (tmp_path / name).unlink()
     assert run_post("post_ripple.py", tmp_path).returncode != 0
 
 
 def test_ripple_post_with_a_garbled_table_fails(tmp_path):
-    (tmp_path / "run.log").write_text("vddm_v = 1.2\nt_win_s = 1e-07\nripple_shift_mv = 20\n")
-    for name in ["quiet.txt", "shifted.txt"] + [f"ripple{p}.txt" for p in post_ripple.PHASES]:
-        (tmp_path / name).write_text("time value\nnot numbers\n")
+    write_ripple_run(tmp_path, RIPPLED, ZEROED)
+    (tmp_path / "zero0.txt").write_text("time value\nnot numbers\n")
+    assert run_post("post_ripple.py", tmp_path).returncode != 0
+
+
+def test_ripple_post_with_a_run_ended_short_fails(tmp_path):
+    write_ripple_run(tmp_path, RIPPLED, ZEROED)
+    write_ring(tmp_path / "ripple180.txt", 99.9e6, stop=250e-9)
     assert run_post("post_ripple.py", tmp_path).returncode != 0
 
 
