@@ -16,13 +16,15 @@ rstep_env step_env 0 30k
 bstep_force step_force 0 v = 0.5 * (1 + tanh((v(step_env) - {step_gate_v}) / 1m)) * sin(6.283185307 * {step_force_freq} * time)
 cstep_force step_force 0 1p
 
-* Copy every storage node onto 1 pF (10 S into 0.1 ohm, a 0.1 ps lag), so truncation error
-* control sees each flip. The default chgtol (10 fC) exceeds a storage node's whole swing, and
-* a flip taken in one long step left NaN in ngspice's Newton iterate and stopped the run.
+* Copy every storage node, bit line, the word line and the row's rail onto 10 pF (10 S into
+* 0.1 ohm, a 1 ps lag), so truncation error control sees each flip. The default chgtol (10 fC)
+* exceeds a storage node's whole swing, and a flip crossed in one 0.14 ns step can leave NaN in
+* ngspice's Newton iterate and stop the run; 1 pF on the storage nodes alone still stopped one
+* calibration step in 40 transients.
 .subckt kw_step_probe node
 gcopy 0 copy node 0 10
 rcopy copy 0 0.1
-ccopy copy 0 1p
+ccopy copy 0 10p
 .ends kw_step_probe
 
 xstep_q0 xtop.xrow.xc0.q kw_step_probe
@@ -57,3 +59,37 @@ xstep_q14 xtop.xrow.xc14.q kw_step_probe
 xstep_qb14 xtop.xrow.xc14.qb kw_step_probe
 xstep_q15 xtop.xrow.xc15.q kw_step_probe
 xstep_qb15 xtop.xrow.xc15.qb kw_step_probe
+xstep_bl0 xtop.xrow.bl0 kw_step_probe
+xstep_blb0 xtop.xrow.blb0 kw_step_probe
+xstep_bl1 xtop.xrow.bl1 kw_step_probe
+xstep_blb1 xtop.xrow.blb1 kw_step_probe
+xstep_bl2 xtop.xrow.bl2 kw_step_probe
+xstep_blb2 xtop.xrow.blb2 kw_step_probe
+xstep_bl3 xtop.xrow.bl3 kw_step_probe
+xstep_blb3 xtop.xrow.blb3 kw_step_probe
+xstep_bl4 xtop.xrow.bl4 kw_step_probe
+xstep_blb4 xtop.xrow.blb4 kw_step_probe
+xstep_bl5 xtop.xrow.bl5 kw_step_probe
+xstep_blb5 xtop.xrow.blb5 kw_step_probe
+xstep_bl6 xtop.xrow.bl6 kw_step_probe
+xstep_blb6 xtop.xrow.blb6 kw_step_probe
+xstep_bl7 xtop.xrow.bl7 kw_step_probe
+xstep_blb7 xtop.xrow.blb7 kw_step_probe
+xstep_bl8 xtop.xrow.bl8 kw_step_probe
+xstep_blb8 xtop.xrow.blb8 kw_step_probe
+xstep_bl9 xtop.xrow.bl9 kw_step_probe
+xstep_blb9 xtop.xrow.blb9 kw_step_probe
+xstep_bl10 xtop.xrow.bl10 kw_step_probe
+xstep_blb10 xtop.xrow.blb10 kw_step_probe
+xstep_bl11 xtop.xrow.bl11 kw_step_probe
+xstep_blb11 xtop.xrow.blb11 kw_step_probe
+xstep_bl12 xtop.xrow.bl12 kw_step_probe
+xstep_blb12 xtop.xrow.blb12 kw_step_probe
+xstep_bl13 xtop.xrow.bl13 kw_step_probe
+xstep_blb13 xtop.xrow.blb13 kw_step_probe
+xstep_bl14 xtop.xrow.bl14 kw_step_probe
+xstep_blb14 xtop.xrow.blb14 kw_step_probe
+xstep_bl15 xtop.xrow.bl15 kw_step_probe
+xstep_blb15 xtop.xrow.blb15 kw_step_probe
+xstep_wl xtop.xrow.wl kw_step_probe
+xstep_vddar xtop.vddar kw_step_probe
