@@ -228,10 +228,10 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
        one sample lumped eight flips into one step and read 50 mV as 72.5 mV.
      - shift20, read50 and k not converged
      - The step control of ``benches/kw_stepctl.spice``: a sine gated on by V(RS) holds the step
-       near 0.14 ns through the fold and the flips, and copies of the 32 storage nodes let
-       truncation error control see each flip. Its convergence is recorded in
-       ``doc/convergence.rst``. kw_pkd's stop holds the same value for drops of 0.1 to 10 ns,
-       so it was not changed.
+       near 0.3 ns through the fold and the flips, and copies of the storage nodes, bit lines,
+       word line and row rail onto 10 pF let truncation error control see each flip. Its
+       convergence is recorded in ``doc/convergence.rst``. kw_pkd's stop holds the same value
+       for drops of 0.1 to 10 ns (measured in this review), so it was not changed.
      - ``doc/convergence.rst``; chan, read, cal
    * - C1
      - One S27 from the typical chain at 1.20 V reads 50 mV as about 38 mV at ff, 1.32 V,

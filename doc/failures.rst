@@ -457,7 +457,7 @@ sample at 0.05 ns (its calibration step included, read by scripts/post_read.py w
 committed k = 0.659) reads 50 mV as 52.28 mV, an error of 2.28 mV, and 5 mV as 5.11 mV, where
 the 1 ns deck read 72.53 and 4.56 mV; k itself was fitted on 1 ns runs and was not refitted.
 
-The fix is the gated step control of the next note, which holds the step near 0.14 ns through
+The fix is the gated step control of the next note, which holds the step near 0.3 ns through
 the flips in every channel deck. With it the sample's cells flip one by one and its 50 mV run
 moves f by 8.11 % (127.702 to 117.350 MHz), against 8.09 % at 0.05 ns.
 
@@ -525,8 +525,20 @@ Attempts:
   gated on by an envelope of V(RS), holds the step near 0.14 ns from the ramp's last part
   through every flip, and a 10 ns largest step serves the rest. At 250 MHz the one transient
   gave 124.870 / 114.608 mV and 7.743 %, within 0.03 mV of the 0.05 ns run, at 25490
-  iterations; at 125 MHz 124.831 / 114.594 mV and 7.733 % at 21326 iterations. This is the
-  fix. Its convergence over whole benches is recorded in ``doc/convergence.rst``.
+  iterations; at 125 MHz 124.831 / 114.594 mV and 7.733 % at 21326 iterations. Over whole
+  benches it converged (``doc/convergence.rst``), but chan at tt stopped with 'timestep too
+  small' at the flips of its 10 mV run, and the same control at 500 MHz stopped in two read
+  decks. A flip crossed in one 0.14 ns step can still leave NaN in the Newton iterate.
+- The same sine with copies of the 32 storage nodes onto 1 pF each (a linear
+  transconductance into 0.1 ohm), so that truncation error control sees each flip: the read
+  decks of samples 3 and 6 that had stopped went through, but the calibration step of sample 6
+  at 27 C stopped at 2.105 us, one stop in about 40 transients.
+- The fix: copies onto 10 pF of the storage nodes, the 32 bit lines, the word line and the
+  row's rail. The same deck of sample 6 went through with 10 pF on the storage nodes alone and
+  with 1 pF on all 66 nodes. With these copies the sine runs at 125 MHz and is gated on above
+  20 mV of V(RS), which halves the forced points against 250 MHz above 10 mV (one chan
+  transient at tt: 22736 Newton iterations at 250 MHz). Its convergence over whole benches is
+  recorded in ``doc/convergence.rst``.
 
 The held value does not depend on the drop's speed on its own. The design review's finding R33
 records kw_pkd alone (extracted, tt, pkd_capture's 120 mV ramp over 2 us, 0.02 ns step) holding

@@ -192,10 +192,10 @@ measurement code and `tests/` its tests.
 Every channel deck, the calibration and the whole-circuit bench use one step control
 (`benches/kw_stepctl.spice`, `doc/convergence.rst`). The top of the row current is the fold of
 the first cell's flip, so the peak taken depends on how the simulator steps through it. A sine
-on a node of its own, gated on by an envelope of V(RS), holds the step near 0.14 ns from the
-ramp's last part through every flip, and copies of the 32 storage nodes onto 1 pF let truncation
-error control see each flip. A 10 ns largest step serves the rest of the run. Neither part loads
-a node of the circuit.
+on a node of its own, gated on by an envelope of V(RS), holds the step near 0.3 ns from the
+ramp's last part through every flip, and copies of the storage nodes, bit lines, word line and
+row rail onto 10 pF let truncation error control see each flip. A 10 ns largest step serves the
+rest of the run. Neither part loads a node of the circuit.
 
 | Bench | What it runs | Rows |
 |---|---|---|
