@@ -319,6 +319,50 @@ ends a read run after its 20 minutes, as ngspice alone on the same decks:
 The finer step is not yet in the benches: it needs every channel row, k and the pending list
 run again in one clean-clone run.
 
+The step control of "Held value set by the time step" replaced the 1 ns step in every channel
+deck. It made the stops rarer but did not end them (next note).
+
+Stops at the cells' flip under the step control
+-----------------------------------------------
+
+With the step control of "Held value set by the time step", nine channel transients of the
+clean-clone CI run of 7ec9649 still stopped with 'timestep too small' at a flip, about one in 20:
+chan at tt (60 mV), fast (40 mV) and fs (90 mV), read at tt 27 C samples 3, 4 and 5, -20 C and
+85 C sample 5, and read at sf 27 C. signoff voided each run, so shift20, monotonic, read50 and
+read50_corners had no figure at those runs.
+
+Cause, read on chan at tt, 60 mV (the sign-off deck run alone with ngspice, which stops at the
+same point, 2.0312 us): the eight stressed cells are identical at the nominal corner, and their
+storage nodes were rising together into the flip, the last accepted step 67 ps long. The next
+time point took 1212 Newton iterations, about a dozen attempts of ngspice's 100-iteration
+minimum: the first did not converge, and the retries that followed, each with the step cut by
+eight, held NaN (``set ngdebug`` prints NaN on every node, VCO_OUT first). PSP has no
+voltage limiting in ngspice, and ngspice evaluates OSDI models at the last Newton iterate, so
+an attempt that wanders off leaves an iterate that no smaller step recovers from.
+
+Attempts, on sign-off decks written by ``signoff sim`` for 7ec9649 and run alone with ngspice:
+
+- ``itl4=1000``, so that the first attempt may converge: it took chan tt 60 mV, chan fast
+  40 mV and read tt 27 C samples 3, 4 and 5 through, but chan fs still stopped at 90 mV
+  (1.974 us), and read tt 27 C sample 2, which CI had taken through, now stopped (2.102 us).
+  Any change to a deck moves its operating point by about 1 nV and with it the whole step
+  sequence, so which transients stop moves too, and one deck that goes through shows little.
+  Not kept.
+- ``pivtol=1e-10``, ``pivrel=0.1`` and KLU each took chan tt 60 mV through, with the same
+  caveat; KLU needed 1.4 times the Newton iterations to 2.3 us. Not tried on more decks.
+- A Newton guard on the 66 nodes that the step control copies: on each, a 1 S conductance with
+  a 20 mV soft knee that acts only above 2.0 V or below -0.7 V, where the row (0 to 1.32 V)
+  never goes, and passes less than 1e-16 A within the supplies. It was run on chan at all five
+  corners, read at tt 27 C samples 1 to 8 and read at sf 27 C samples 1 to 4, with the sine at
+  125 MHz, and on chan at tt and sf and read samples 3 and 6 with it at 250 MHz: about 70
+  transients went through and one stopped, chan at fast 40 mV (1.801 us), where CI of 7ec9649
+  had stopped too. So the iterate that holds NaN is not only on those nodes, and the guard
+  moves the stops like the other changes. Not kept; the runs were ended when the stop was seen.
+
+The stops stay open as ``flip_stops`` in ``signoff/pending``. What is left to try is to find
+the node and device whose iterate first leaves its range in the failing attempt, which
+ngspice's output does not give without a build of its own.
+
 Peak-detector loop margin lost in the layout
 --------------------------------------------
 
