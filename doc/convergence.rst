@@ -16,12 +16,14 @@ agree within 1 mV.
 Whole benches
 -------------
 
-At the chosen control, chan at tt and sf are the runs of the clean-clone CI of 7ec9649, whose
-benches equal those of d268b86. With the sine at 250 MHz, chan ran through ``signoff sim`` on
+At the chosen control, chan at tt and sf are the runs of the clean-clone CI of e717465, whose
+benches equal those of d268b86 (the unfinished clean-clone run of 7ec9649 gave the same
+figures). With the sine at 250 MHz, chan ran through ``signoff sim`` on
 d268b86 with that one change (extracted kw_ivs and kw_pkd in both). The read decks of tt, 27 C,
 samples 3 and 6 were written by ``signoff sim`` and run with ngspice alone, both ways, with the
 step control of d268b86. The readings use ``scripts/post_read.py``'s formula with the committed
-k = 0.685385. The sample 6 deck at the chosen control reads 50.278 mV, the same as the CI run.
+k = 0.685385. The sample 6 deck at the chosen control reads 50.278 mV, the same as the CI run of
+e717465.
 
 .. list-table::
    :header-rows: 1

@@ -326,7 +326,8 @@ Stops at the cells' flip under the step control
 -----------------------------------------------
 
 With the step control of "Held value set by the time step", nine channel transients of the
-clean-clone CI run of 7ec9649 still stopped with 'timestep too small' at a flip, about one in 20:
+clean-clone CI run of e717465 still stopped with 'timestep too small' at a flip, about one in 20
+(the same nine as in the unfinished clean-clone run of 7ec9649, whose decks are the same):
 chan at tt (60 mV), fast (40 mV) and fs (90 mV), read at tt 27 C samples 3, 4 and 5, -20 C and
 85 C sample 5, and read at sf 27 C. signoff voided each run, so shift20, monotonic, read50 and
 read50_corners had no figure at those runs.
@@ -355,8 +356,8 @@ Attempts, on sign-off decks written by ``signoff sim`` for 7ec9649 and run alone
   never goes, and passes less than 1e-16 A within the supplies. It was run on chan at all five
   corners, read at tt 27 C samples 1 to 8 and read at sf 27 C samples 1 to 4, with the sine at
   125 MHz, and on chan at tt and sf and read samples 3 and 6 with it at 250 MHz: about 70
-  transients went through and one stopped, chan at fast 40 mV (1.801 us), where CI of 7ec9649
-  had stopped too. So the iterate that holds NaN is not only on those nodes, and the guard
+  transients went through and one stopped, chan at fast 40 mV (1.801 us), where the CI runs
+  stopped too. So the iterate that holds NaN is not only on those nodes, and the guard
   moves the stops like the other changes. Not kept; the runs were ended when the stop was seen.
 
 The stops stay open as ``flip_stops`` in ``signoff/pending``. What is left to try is to find

@@ -30,96 +30,123 @@ array supply, and a shift is read as `-(delta / fresh) / (k x S_V x r(VDDA))`; t
 
 Every figure below is from a simulation with kw_ivs and kw_pkd as extracted from their layouts
 and the other blocks as schematics with estimated wire loads. The last column names the run.
-"CI of af42833" is the sign-off run inside the clean-clone `.ci/run` of af42833 with an empty
-HOME; every figure the README takes from it was compared with the clean-clone run of 6e12f07
-before it and is the same (the decks did not change in between). "CI of d2e80cf" is the
-clean-clone run before the peak detector's repair. Rows marked open are in `signoff/pending`
-with their reason.
+"CI of e717465" is the sign-off run inside the clean-clone `.ci/run` of e717465 (empty HOME,
+CI=true, 8 cores), which exited 0 in 85 minutes: kalagewatch SIGNOFF OPEN (15 of 22 spec items
+passed, every failure on the pending list, both planted faults caught), kw_ivs and kw_pkd SIGNOFF
+PASS. Rows marked open are in `signoff/pending` with their reason. Where signoff voided a run
+because a transient stopped at a cell's flip, the figure given is read from that run's log,
+where the bench's own rerun of the transient went through, and it is marked so.
 
 | Row | Limit | Result | Corners | Status | Run |
 |---|---|---|---|---|---|
-| shift20 | >= 1 % | 2.88 tt, 4.12 slow, 2.66 fast, 3.29 fs; 3.24 sf from a run voided by a 'timestep too small' | all | open | CI of af42833 |
-| monotonic | >= 0 % | smallest step 1.30 tt, 1.83 slow, 0.91 fast, 0.48 fs; 1.29 sf from the voided run | all | open | CI of af42833 |
-| read50 | <= 15 mV | missed: 22.5 mV at 27 C sample 6; the other 20 measured runs 0.25 to 7.67 mV; sample 3 voided at the flip at -20, 27 and 85 C | tt, 8 samples, -20/27/85 C | open | CI of af42833 |
-| read50_corners | <= 15 mV | 0.05 to 7.77 mV in eleven runs (worst sf -20 C); sf 27 C voided at the flip | slow, fast, sf, fs at -20/27/85 C | open | CI of af42833 |
-| read5 (stretch) | <= 2 mV | 0.29 to 2.08 mV in seven samples (sample 3 voided) | tt 27 C, 8 samples | printed | CI of af42833 |
-| ripple | < 5 mV | 4.50 tt, 7.69 slow, 9.92 fast, 6.63 sf, 6.10 fs, against a quarter of a 20 mV run's change | all | open | CI of af42833 |
-| header_drop | <= 10 mV | 0.95 mV | slow, 85 C | met | CI of af42833 |
-| measure_current | <= 400 uA | 213.3 uA over the product's sequence (logic not counted) | tt | met | CI of af42833 |
-| gated_leakage | <= 50 nA | 22.2 nA | fast, 85 C | met | CI of af42833 |
-| function_typical | >= 0.05 %/mV | 0.140 %/mV (fresh 43, aged 40 in a 16-cycle window) | tt | met | CI of af42833 |
-| function_corners | 0 failures | 0 at every corner (fresh 21 to 61, delta -2 to -4; P, ~P and P read back) | all | met | CI of af42833 |
-| peak_loop_stability | >= 45 deg | 59.8 tt, 64.4 slow, 51.4 fast, 61.2 sf, 54.2 fs, each at 75 nA of charge | all | met | CI of af42833 |
-| bias_startup | >= 1 uA | 1.25 to 2.75 uA (worst slow) | all | met | CI of af42833 |
-| pkd_droop (own) | <= 1 mV | 0.28 fast, 0.09 fs | fast, fs at 85 C | met | CI of af42833 |
-| cal_fresh (own) | <= 2 % | k = 0.659 regenerated from the cal run at tt (moved 4.27 % from 0.689 before), supply correction 1.242 at 1.08 V and 0.917 at 1.32 V | tt | met | make calibrate |
-| logic_reset | 0 unknown | 0 | - | met | CI of af42833 |
-| flow_setup / flow_hold / flow_violations | >= 0 / >= 0 / 0 | 0.331 ns / 0.114 ns / 0 | slow and fast libraries | met | CI of af42833 |
-| kw_ivs (kw_ivs.toml) | DRC, LVS, 1.70 <= G <= 1.78 | 0 errors, match, G 1.732 to 1.745 | tt, slow, fast | met | CI of d2e80cf |
-| kw_pkd (kw_pkd.toml) | DRC, LVS, capture within 3 % | 0 errors, match, 0.90 to 1.10 % | tt, slow, fast | met | signoff run of 13b8857 |
+| shift20 | >= 1 % | 4.23 slow, 3.25 sf; from the logs of voided runs 3.03 tt, 2.82 fast, 3.12 fs | all | open (voided at tt, fast, fs) | CI of e717465 |
+| monotonic | >= 0 % | smallest 10 mV step 2.09 slow, 1.61 sf; from the logs 1.51 tt, 0.75 fast, 1.53 fs (fast 40 mV and fs 90 mV have no figure) | all | open (voided at tt, fast, fs) | CI of e717465 |
+| read50 | <= 15 mV | 0.06 to 3.47 mV in the 19 runs measured (worst -20 C sample 2) | tt, 8 samples, -20/27/85 C | open (5 of 24 runs voided) | CI of e717465 |
+| read50_corners | <= 15 mV | 0.53 to 4.97 mV in the 11 runs measured (worst slow -20 C) | slow, fast, sf, fs at -20/27/85 C | open (sf 27 C voided) | CI of e717465 |
+| read5 (stretch) | <= 2 mV | 0.03 to 0.17 mV in the five samples measured | tt 27 C, 8 samples | printed | CI of e717465 |
+| ripple | < 5 mV | missed: 5.95 tt, 6.86 slow, 6.27 fast, 7.12 sf, 6.00 fs against a quarter of a 20 mV run's change; the bench's own floor (the same four phases at zero amplitude) 0.02, 0.14, 0.00, 0.01, 0.00 mV | all | open | CI of e717465 |
+| header_drop | <= 10 mV | 1.02 mV | slow, 85 C | met | CI of e717465 |
+| measure_current | <= 400 uA | 214.3 uA over the product's sequence (logic not counted) | tt | met | CI of e717465 |
+| gated_leakage | <= 50 nA | 22.2 nA | fast, 85 C | met | CI of e717465 |
+| function_typical | >= 0.05 %/mV | 0.182 %/mV (fresh 44, aged 40 in a 16-cycle window) | tt | met | CI of e717465 |
+| function_corners | 0 failures | 0 at every corner (fresh 21 to 65, delta -2 to -5; P, ~P and P read back) | all | met | CI of e717465 |
+| peak_loop_stability | >= 45 deg | 59.8 tt, 64.4 slow, 51.4 fast, 61.2 sf, 54.2 fs | all | met | CI of e717465 |
+| ivs_loop_stability (own) | >= 45 deg | 77.3 to 77.9 (worst fast), kw_ivs extracted, 0 to 550 uA | all | met | CI of e717465 |
+| vco_loop_stability (own) | >= 45 deg | 49.8 tt, 48.0 slow, 54.7 fast, 48.4 sf, 52.2 fs, HOLD - VZ 0 to 200 mV | all | met | CI of e717465 |
+| bias_startup | >= 1 uA | 1.25 to 2.75 uA (worst slow) | all | met | CI of e717465 |
+| pkd_droop (own) | <= 1 mV | 0.28 fast, 0.09 fs | fast, fs at 85 C | met | CI of e717465 |
+| cal_fresh (own) | <= 2 % | k = 0.685385 and the supply correction (1.151 at 1.08 V, 0.901 at 1.32 V) from `make calibrate` under the step control (committed in 7ec9649); the CI's cal run moves k by 0.0 % | tt | met | CI of e717465 |
+| logic_reset | 0 unknown | 0 | - | met | CI of e717465 |
+| flow_setup / flow_hold / flow_violations | >= 0 / >= 0 / 0 | 0.331 ns / 0.114 ns / 0 | slow and fast libraries | met | CI of e717465 |
+| kw_ivs (kw_ivs.toml) | DRC, LVS, 1.70 <= G <= 1.78 | 0 errors, match, G 1.732 to 1.745 (extracted) | tt, slow, fast | met | CI of e717465 |
+| kw_pkd (kw_pkd.toml) | DRC, LVS, capture within 3 % | 0 errors, match, 0.90 to 1.10 % (extracted) | tt, slow, fast | met | CI of e717465 |
 | model_agreement, logic_bench | | not built | | open | |
 
-The channel itself reads the row: over 0 to 100 mV the counted frequency falls 15.9 % at tt and
-16.1 % at sf, monotonic in every 10 mV step at every corner. What stays open is mostly
-numerical: at the onset of a cell's flip a Newton attempt overflows, and because ngspice's OSDI
-models are evaluated at the last iterate, every smaller retry starts from the NaN it left;
-ngspice stops with 'timestep too small' and signoff voids the run, although the bench's rerun
-with a 0.5 ns step finishes (doc/failures.rst, "Runs voided at the cells' flip"). Which runs
-stop changes with any change to the circuit or the settings: on af42833 chan at sf, read at tt
-sample 3 (-20, 27 and 85 C) and at sf 27 C. The ripple through kw_bias (met at tt only) and one
-mismatch sample that reads 50 mV as 72.5 mV at 27 C are the other open rows; that sample's
-miss is the benches' 1 ns largest step, which lumps seven or eight cells' flips into one step
-(at 0.05 ns its cells flip one by one and it moves like the other samples; doc/failures.rst,
-"One mismatch sample reads 50 mV as 72.5 mV"). At that step, run as ngspice alone on the
-sign-off's decks, sample 6 reads 50 mV as 52.28 mV and sample 3 at 27 C, voided at 1 ns, as
-51.34 mV; the step is not in the benches yet, because every channel row and k would have to be
-run again with it. The whole circuit's
-fresh count at tt (43 in 16 cycles) agrees with chan's f(0) (138.2 MHz, 44.2 counts) within the
-count's quantisation and the window's first synchronised edge.
+The channel reads the row at every corner: over 0 to 100 mV the counted frequency falls 15.6 %
+at tt and 16.5 % at sf (13.9 % fast to 21.3 % slow), monotonic in every 10 mV step that has a
+figure. The capture's figures are converged: shift20 and the 50 mV change of f move by at most
+0.16 % of themselves when the step control through the flips is made twice as fine, and two
+mismatch samples' readings by 0.14 mV (`doc/convergence.rst`). What stays open is mostly
+numerical. At the onset of a cell's flip a Newton attempt can wander off; ngspice evaluates the
+kit's OSDI models at the last iterate, so every smaller retry starts from it until the solution
+holds NaN, ngspice stops with 'timestep too small', and signoff voids the run, although the
+bench's own rerun of that transient goes through where a figure is given above. Nine channel
+transients of the CI run stopped this way (chan at tt 60 mV, fast 40 mV, fs 90 mV; read at tt
+27 C samples 3, 4 and 5, -20 and 85 C sample 5, and sf 27 C), the same as in the unfinished
+clean-clone run of 7ec9649 with the same decks: which transients stop is fixed by the inputs,
+and every change tried so far (the iteration limit, the solver's pivoting, a Newton guard on
+the row's nodes) only moved the stops to other transients (`doc/failures.rst`, "Stops at the
+cells' flip under the step control"). The ripple through kw_bias, the CI's time and the model
+and logic bench still to be built are the other open items. The whole circuit's fresh count at
+tt (44 in 16 cycles) agrees with chan's f(0) (138.3 MHz, 44.2 counts) within the count's
+quantisation.
 
-The clean-clone `.ci/run` of af42833 (empty HOME, CI=true) exited 0 in 88 minutes on 8 cores
-(the sign-off's spec group 5179 s), far over the 30-minute aim, with read's 36 runs of four or
-five transients the largest part: kalagewatch SIGNOFF OPEN (13 of 20 spec items passed, every
-failure on the pending list, both planted faults caught), kw_ivs and kw_pkd SIGNOFF PASS. Its
-notes say that chan at slow, read at slow -20 C and ripple at slow reached their operating point
-only through ngspice's transient fallback; chan's and read's runs check that the test write
-flipped the row, and it did in every transient of those two; the ripple bench has no such check.
+### Cost of CI
 
-Records outside CI, each from its own make target (outside the sign-off configuration):
+The clean-clone `.ci/run` of e717465 took 85 minutes on 8 cores, the sign-off's spec group
+4945 s of it, against the 30-minute aim and a 45-minute bar, so `ci_time` stays open. Its channel
+benches, from their run folders (`python3 scripts/cost_table.py
+build/signoff/kalagewatch/spec chan read ripple cal top` after the run; run time is each run's
+wall time with one thread, eight runs sharing the cores):
 
-- Reading noise, an estimate from `.noise` (`make noise` on c00b5d0, tt, 27 C): 3.06 mV rms of
-  shift against the plan's 1 mV budget, 3.00 mV of it from the capture (HOLD carries 593 uV
-  while the peak loop tracks); open as `noise_estimate`.
-- Case C4, a fresh count taken under ~P and read under P (`make c4` on ae6505b, tt, 27 C): a
-  false shift of -2.30 mV at the nominal point and 11.3 mV rms over mismatch samples 1, 2, 3, 5
-  and 6; sample 4 voided at the cells' flip. The datasheet's rule: store the fresh count by row
-  and held pattern. Open as `review_c4`.
-- The crossings of process, supply and temperature (`make crossings`, `make crossings-chan`,
-  doc/crossings.rst): at VDDA 1.32 V with VDDM 1.08 V at -20 C the channel gives shift20 2.43 %
-  (ss) and 2.18 % (sf) and monotonic 1.01 and 0.68 %; the misses there are listed as
+| Bench | Runs | Transients | Simulated, us | Run time, s | Longest run, s |
+|---|---|---|---|---|---|
+| chan | 5 | 58 | 180.6 | 5835 | 1310 |
+| read | 36 | 154 | 478.3 | 17356 | 664 |
+| ripple | 5 | 50 | 162.5 | 7240 | 1844 |
+| cal | 1 | 7 | 21.6 | 625 | 625 |
+| top | 5 | 10 | 40.0 | 4487 | 1136 |
+
+read's 36 runs of four or five transients are half of it; the longest single runs are ripple's
+and chan's, each ten or more transients in one run. One chan transient at tt costs about 17700
+Newton iterations (3764 accepted and 1463 rejected points; ngspice's `rusage` on the sign-off
+deck under this step control, run alone), 83 % of it in device evaluation, and a third to a half
+of its points are the running ring (2515 of 4921 accepted points in the first transient, whose
+window runs 150 ns). The CI's notes
+say that an operating point of chan and one of ripple were reached only through ngspice's
+transient fallback; every chan, read and ripple transient checks that the test write flipped
+all 16 cells and prints the bias current it ran with.
+
+### Records outside CI
+
+Each from its own make target, outside the sign-off configuration:
+
+- Reading noise, an estimate from `.noise` (`make noise` on c00b5d0, tt, 27 C, before the step
+  control): 3.06 mV rms of shift against the plan's 1 mV budget, 3.00 mV of it from the capture
+  (HOLD carries 593 uV while the peak loop tracks); open as `noise_estimate`.
+- Case C4, a fresh count taken under ~P and read under P (`make c4` on ae6505b, tt, 27 C, before
+  the step control): a false shift of -2.30 mV at the nominal point and 11.3 mV rms over mismatch
+  samples 1, 2, 3, 5 and 6; sample 4 voided at the cells' flip. The datasheet's rule: store the
+  fresh count by row and held pattern. Open as `review_c4`.
+- The crossings of process, supply and temperature (`make crossings`, `make crossings-chan` on
+  6702361, doc/crossings.rst): at VDDA 1.32 V with VDDM 1.08 V at -20 C the channel gives shift20
+  2.43 % (ss) and 2.18 % (sf) and monotonic 1.01 and 0.68 %; the misses there are listed as
   `crossings` and `vco_range`.
-- k per process at 27 C (`signoff sim` of cal at slow, fast, sf and fs on 0a6b3fd, read from
-  its logs): 0.659 tt, 0.704 ss, 0.657 ff, 0.627 sf, 0.732 fs (doc/datasheet.rst); its spread
-  is beyond the plan's 5 %, which `read50_corners` records.
+- Uneven aging (`make uneven` on a0e8031, tt, at the 1 ns step before the step control;
+  `doc/uneven_aging.rst`): one cell at 100 mV reads 30.2 mV; a reading is the shift of the
+  row's weakest pull-ups, not their mean.
+- k per process at 27 C: see `doc/datasheet.rst`.
 
 ## Levels
 
-The whole channel at 0 mV of aging (chan, CI of af42833, extracted kw_ivs and kw_pkd; sf from
-the log of its run voided at 60 mV):
+The whole channel at 0 mV of aging (chan, CI of e717465, extracted kw_ivs and kw_pkd; tt, fast
+and fs from the logs of runs voided at one other shift):
 
 | Quantity | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| V(RS) at the top, mV | 72.2 | 38.8 | 114.8 | 50.7 | 95.9 |
-| VIV - VZ at the top, mV | 127.0 | 67.7 | 196.2 | 87.1 | 168.1 |
-| HOLD - VZ, mV | 124.8 | 65.4 | 191.5 | 84.6 | 164.5 |
-| held fraction (HOLD - VZ)/(VIV - VZ) | 0.983 | 0.967 | 0.976 | 0.971 | 0.979 |
-| its spread over 0 to 100 mV, % | 1.09 | 0.85 | 0.77 | 1.21 | 1.33 |
-| f at 0 / 100 mV, MHz | 138.2 / 116.3 | 66.8 / 52.7 | 199.6 / 172.3 | 109.9 / 92.2 | 143.1 / 121.1 |
+| V(RS) at the top, mV | 72.2 | 38.8 | 116.4 | 50.7 | 96.1 |
+| VIV - VZ at the top, mV | 128.2 | 68.2 | 198.7 | 87.8 | 169.0 |
+| HOLD - VZ, mV | 124.9 | 65.6 | 192.1 | 84.8 | 164.9 |
+| held fraction (HOLD - VZ)/(VIV - VZ) | 0.974 | 0.962 | 0.967 | 0.966 | 0.976 |
+| its spread over 0 to 100 mV, % | 0.17 | 0.47 | 1.76 | 0.38 | 0.14 |
+| HOLD's relative change over V(RS)'s at 50 mV | 0.99 | 1.00 | 1.08 | 1.03 | 1.01 |
+| f at 0 / 100 mV, MHz | 138.3 / 116.7 | 66.9 / 52.6 | 200.4 / 172.6 | 110.1 / 91.9 | 143.6 / 121.4 |
 | bias core current, uA | 4.68 | 3.51 | 6.14 | 4.35 | 4.99 |
 
-The row current topped 0.47 us (fast) to 1.06 us (slow) after the test write started, on the
-chain before the peak detector's repair (not re-measured since). The levels
-of the blocks at the crossings of process, supply and temperature are in `doc/crossings.rst`.
+The spread at fast comes from its 70 and 90 mV runs, whose V(RS) and VIV tops are about 2 % low
+against their neighbours while HOLD - VZ falls smoothly with the others; this has not been
+analysed. The levels of the blocks at the crossings of process, supply and temperature are in
+`doc/crossings.rst`.
 
 ## Blocks
 
