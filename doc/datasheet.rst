@@ -63,13 +63,14 @@ The document "Uneven aging" gives the other cases.
 
 The factor k changes with process, because the array-supply step also moves the unaged
 opposite pull-up, the driven bit line and the access device. The cal bench at each corner's
-process, at 27 C with both supplies at 1.20 V (``signoff sim signoff/kalagewatch.toml cal
---corner slow,fast,sf,fs`` on 0a6b3fd, extracted kw_ivs and kw_pkd), gives the table below; the
-tt column is ``make calibrate`` on 73bb045, the run that wrote ``cal/kcal.inc``. signoff gives
-no figure for the other four runs: it refuses sf and fs because the deck sets 27 C against the
-corner's own temperature, and it voids slow and fast because one transient of each stopped at
-the cells' flip and was rerun with a 0.5 ns step. Their figures were read from their logs by
-``scripts/post_cal.py``.
+process, at 27 C with both supplies at 1.20 V, under the channel's step control, gives the
+table below: the tt column is the cal run of the clean-clone CI of e717465 (whose k equals the
+committed one, written by ``make calibrate``), the other four are ``signoff sim
+signoff/kalagewatch.toml cal --corner slow,fast,sf,fs --at supply_runs=0`` on e717465
+(extracted kw_ivs and kw_pkd). signoff gives no figure for those four, because the deck sets
+27 C against each corner's own temperature; their figures were read from the runs' logs with
+``scripts/kwmeas.py``'s sensitivity, the formula of ``scripts/post_cal.py``. None of the five
+stopped.
 
 .. list-table::
    :header-rows: 1
@@ -80,31 +81,38 @@ the cells' flip and was rerun with a 0.5 ns step. Their figures were read from t
      - ff
      - sf
      - fs
+   * - f at 0 mV, MHz
+     - 138.26
+     - 95.20
+     - 194.02
+     - 142.71
+     - 130.73
    * - Shift sensitivity, %/mV
-     - 0.1497
-     - 0.1671
-     - 0.1487
-     - 0.1483
-     - 0.1725
+     - 0.1547
+     - 0.1674
+     - 0.1495
+     - 0.1415
+     - 0.1689
    * - Array-supply sensitivity, %/mV
-     - 0.2270
-     - 0.2374
-     - 0.2265
-     - 0.2365
-     - 0.2357
+     - 0.2257
+     - 0.2441
+     - 0.2172
+     - 0.2236
+     - 0.2312
    * - k
-     - 0.659
-     - 0.704
-     - 0.657
-     - 0.627
-     - 0.732
+     - 0.685
+     - 0.686
+     - 0.688
+     - 0.633
+     - 0.730
 
-The committed k is the typical one, so a die at the sf corner reads 4.9 % low and one at the fs
-corner 11.0 % high (6.7 % high at ss). The spread is larger than the plan's 5 %. On the chain
-before kw_pkd's loop-margin repair, a k fitted over the five corners on the die's own
-sensitivity to a 30 mV step up of VDDA held the corners within 4.3 % but missed tt mismatch
-samples by up to 19 %, so the single typical k is kept; the read bench judges the result at
-every corner.
+The committed k is the typical one, so a die at the sf process reads 7.6 % low and one at the fs
+process 6.5 % high, while ss and ff read within 0.4 %. The spread is larger than the plan's
+5 %. The read bench judges the result at every corner (read50_corners): at sf a 50 mV shift
+reads 46.3 mV at -20 C and 47.1 mV at 85 C, at fs 51.5 to 54.2 mV (clean-clone CI of e717465).
+On the chain before kw_pkd's loop-margin repair, a k fitted over the five corners on the die's
+own sensitivity to a 30 mV step up of VDDA held the corners within 4.3 % but missed tt mismatch
+samples by up to 19 %, so the single typical k is kept.
 
 Noise
 -----

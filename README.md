@@ -125,7 +125,10 @@ Each from its own make target, outside the sign-off configuration:
 - Uneven aging (`make uneven` on a0e8031, tt, at the 1 ns step before the step control;
   `doc/uneven_aging.rst`): one cell at 100 mV reads 30.2 mV; a reading is the shift of the
   row's weakest pull-ups, not their mean.
-- k per process at 27 C: see `doc/datasheet.rst`.
+- k per process at 27 C under the step control (`signoff sim` of cal at slow, fast, sf and fs with
+  `--at supply_runs=0` on e717465, read from its logs; tt from the CI run): 0.685 tt, 0.686 ss,
+  0.688 ff, 0.633 sf, 0.730 fs (doc/datasheet.rst); the committed typical k reads an sf die 7.6 %
+  low and an fs die 6.5 % high, beyond the plan's 5 %, which `read50_corners` judges.
 
 ## Levels
 
