@@ -7,8 +7,10 @@ set num_threads=1
 
 .include $ROOT/benches/kw_drawn.ctl
 
-* stop 8.5 periods into the window; the first shift guesses 57 MHz
-let t_first_stop = t_win_cs + 150e-9
+* the first run stops 100 ns into the window, which holds the sixth edge down to 70 MHz (the
+* slowest corner's fresh f is 95 MHz at 27 C); later runs stop 8.5 periods of the last f into
+* the window (kw_measure.ctl)
+let t_first_stop = t_win_cs + 100e-9
 set t_stop = "$&t_first_stop"
 
 foreach shift 0 10 20 30 40 50 60 70 80 90 100

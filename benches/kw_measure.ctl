@@ -47,9 +47,13 @@ end
 let ibias_ua = 1e6 * abs(@n.xtop.xmon.xbias.xmn1.nsg13_lv_nmos[ids])
 echo "ibias_{$tag}_ua = $&ibias_ua"
 
-* mean frequency over 4 periods after the window opens; size the next run from it
-* Four periods give f within 0.01 % of eight, and 8.5 periods of this run's f still hold six
-* rising edges after a 16 % fall of f.
+* mean frequency over 4 periods from the second rising edge in the window; size the next run
+* from it. Four periods give f within 0.01 % of eight, and 8.5 periods of this run's f still
+* hold six rising edges after a 16 % fall of f. The ring has run one clk cycle (2.75 periods at
+* tt) when the window opens; its periods after the release read +2.6, +0.5, +0.1 and +0.04 %
+* against the steady f and then stay within 0.03 % (read deck, tt, 27 C, 46 periods), so the
+* four periods from the second edge are steady. From the first edge, a fresh and an aged run
+* read 0.03 and 0.05 % high, which moved the 50 mV change by 0.2 % of itself.
 if t_last gt 0
   let f_mhz = 4 / (t_last - t_first) / 1e6
   echo "f_{$tag}_mhz = $&f_mhz"

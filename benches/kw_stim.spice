@@ -4,7 +4,7 @@
 .param tclk=20n t_start=40n
 .param t_pw=5n t_data=30n
 .param bias_cycles=50 rail_cycles=10 reset_cycles=3 gap_cycles=2
-.param write_cycles=75 settle_cycles=5 run_cycles=2
+.param write_cycles=75 settle_cycles=5 run_cycles=1
 .param t_test={t_start + bias_cycles*tclk}
 .param t_rst={t_test + rail_cycles*tclk}
 .param t_rst_end={t_rst + reset_cycles*tclk}

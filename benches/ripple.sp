@@ -1,7 +1,7 @@
 * kalagewatch supply ripple on VDDM against the frequency change of a 5 mV shift
 .include $ROOT/benches/kw_chan_top.spice
 
-* ripple on the monitor supply; f is taken over two ripple periods of the window
+* ripple on the monitor supply; f is taken over exactly one ripple period from the window's open
 .param ripple_amp=20m ripple_freq=10meg
 .csparam ripple_amp_cs={ripple_amp}
 .csparam ripple_freq_cs={ripple_freq}
@@ -11,8 +11,8 @@ set num_threads=1
 .include $ROOT/benches/kw_save.ctl
 .include $ROOT/benches/kw_drawn.ctl
 
-* stop 250 ns into the window
-let t_span = t_win_cs + 250e-9
+* stop 120 ns into the window: one 100 ns ripple period and the VCO edge after it down to 50 MHz
+let t_span = t_win_cs + 120e-9
 set t_stop = "$&t_span"
 
 * run with a quiet supply and no shift; the cells' flip marks the capture

@@ -24,8 +24,8 @@ kw_ctrl's defaults at a 50 MHz clk.
    starts, when the cells flip. The VCO's ring is held still (``run`` low) during the capture.
 5. After 5 cycles ``test`` falls, and one cycle later ``run`` releases the ring. The array must
    not be accessed while ``test`` is high, and HOLD keeps the peak.
-6. Two cycles later the window opens for ``win_cycles`` clk cycles (at least 16). The counter
-   runs in the VCO domain behind a two-flop synchroniser.
+6. One cycle later (two to four VCO periods) the window opens for ``win_cycles`` clk cycles (at
+   least 16). The counter runs in the VCO domain behind a two-flop synchroniser.
 7. The sequencer waits for the close to return from the VCO domain, registers ``count`` and
    ``delta = count - fresh``, and drops ``run`` and ``en``. A VCO that stops ends the measurement
    ``win_cycles + 64`` cycles after the window opened, with ``error`` set and ``count`` and

@@ -163,8 +163,8 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
    * - R25
      - Per-die calibration and four ripple phases raise the CPU count.
      - CI time
-     - f over eight periods, the ring released two cycles before the window, a 10-cycle bias settle in the benches, 1 ns steps only as needed.
-     - the CI run's wall time, recorded in the README
+     - f over four periods from the window's second edge, the ring released one cycle before the window, each run's first transient 100 ns into the window, the ripple counted over one ripple period, and the step held short only through the flips (``doc/convergence.rst``). CI still takes longer than its bar (``doc/failures.rst``, "CI time set by the running ring and the bench's own write").
+     - the CI run's wall time and cost table, recorded in the README
    * - R26
      - The channel's operating point did not converge at slow, and one run started from a wrong state.
      - every row at slow

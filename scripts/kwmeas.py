@@ -50,6 +50,22 @@ def mean_frequency(times, values, threshold, start, stop, min_edges=3):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def span_frequency(times, values, threshold, start, span):
+    """Mean frequency over exactly [start, start + span]: the count of rising edges, read at both
+    ends by interpolating the edge index between the edges around each end. A span of whole
+    periods of a modulation averages it out, which first-to-last edges do not."""
+    if not span > 0:
+        raise MeasureError("the span must be positive")
+    edges = rising_edges(times, values, threshold)
+    if edges.size < 2:
+        raise MeasureError(f"only {edges.size} rising edges in the waveform")
+    stop = start + span
+    if edges[0] > start or edges[-1] < stop:
+        raise MeasureError("the rising edges do not reach around both ends of the span")
+    index = np.arange(edges.size, dtype=float)
+    return float(np.interp(stop, edges, index) - np.interp(start, edges, index)) / span
+
+
 def relative_change_pct(fresh, aged):
     """Relative change from fresh to aged, in percent."""
     if not (math.isfinite(fresh) and math.isfinite(aged)) or fresh <= 0:

@@ -11,8 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import kwmeas  # noqa: E402
 
-# Two ripple periods, so the supply's push on the ring averages out
-SPAN_S = 200e-9
+# One ripple period, counted over exactly that time, so the supply's push on the ring averages
+# out (kwmeas.span_frequency)
+SPAN_S = 100e-9
 # The limit compares the ripple with the frequency change of this shift
 LIMIT_SHIFT_MV = 5.0
 PHASES = (0, 90, 180, 270)
@@ -41,7 +42,7 @@ def frequency(folder, name, threshold, start):
         raise kwmeas.MeasureError(f"{name} is not a time and value table")
     if data[-1, 0] < start + SPAN_S:
         raise kwmeas.MeasureError(f"{name} ends at {data[-1, 0]:.4g} s, before the span does")
-    return kwmeas.mean_frequency(data[:, 0], data[:, 1], threshold, start, start + SPAN_S)
+    return kwmeas.span_frequency(data[:, 0], data[:, 1], threshold, start, SPAN_S)
 
 
 def check_runs(figures, tags):

@@ -129,3 +129,29 @@ def test_passed_fraction_of_a_proportional_chain():
     assert kwmeas.passed_fraction(100.0, 95.0, 50.0, 45.0) == pytest.approx(0.5)
     with pytest.raises(kwmeas.MeasureError):
         kwmeas.passed_fraction(100.0, 95.0, 50.0, 50.0)
+
+
+def test_span_frequency_of_known_square():
+    times, values = square(150e6, 0.5, 300e-9)
+    f = kwmeas.span_frequency(times, values, 0.6, 10e-9, 250e-9)
+    assert f == pytest.approx(150e6, rel=1e-4)
+
+
+def test_span_frequency_averages_a_whole_period_of_modulation():
+    # edges of a ring whose frequency swings 2 % at 10 MHz: over exactly one modulation period
+    # the span count reads the mean, where first-to-last edges read it off by the missed part
+    f0, depth, fm = 138e6, 0.02, 10e6
+    times = np.arange(0.0, 400e-9, 1e-12)
+    phase = f0 * times - f0 * depth / (2 * np.pi * fm) * np.cos(2 * np.pi * fm * times)
+    values = np.where((phase % 1.0) < 0.5, 1.2, 0.0)
+    start = 17e-9
+    span_f = kwmeas.span_frequency(times, values, 0.6, start, 100e-9)
+    assert span_f == pytest.approx(f0, rel=2e-4)
+
+
+def test_span_frequency_needs_edges_around_both_ends():
+    times, values = square(100e6, 0.5, 100e-9, delay=1e-9)
+    with pytest.raises(kwmeas.MeasureError):
+        kwmeas.span_frequency(times, values, 0.6, 0.0, 50e-9)
+    with pytest.raises(kwmeas.MeasureError):
+        kwmeas.span_frequency(times, values, 0.6, 20e-9, 95e-9)

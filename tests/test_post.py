@@ -187,7 +187,8 @@ def test_ripple_post_with_a_garbled_table_fails(tmp_path):
 
 def test_ripple_post_with_a_run_ended_short_fails(tmp_path):
     write_ripple_run(tmp_path, RIPPLED, ZEROED)
-    write_ring(tmp_path / "ripple180.txt", 99.9e6, stop=250e-9)
+    # the span is one 100 ns ripple period from the window's open at 100 ns
+    write_ring(tmp_path / "ripple180.txt", 99.9e6, stop=190e-9)
     assert run_post("post_ripple.py", tmp_path).returncode != 0
 
 

@@ -231,7 +231,7 @@ rest of the run. Neither part loads a node of the circuit.
 |---|---|---|
 | chan | shifts 0 to 100 mV in 10 mV steps | shift20, monotonic |
 | read | the die's calibration at 27 C and 1.20 V, then 0 and 50 mV (and 5 mV at 27 C) at the run's supply and temperature; 8 mismatch samples at tt | read50, read50_corners, read5 |
-| ripple | 20 mV, 10 MHz on VDDM at four phases referred to the cells' flip, f over two ripple periods, and a 5 mV shift | ripple |
+| ripple | 20 mV, 10 MHz on VDDM at four phases referred to the cells' flip and the same four at zero amplitude (the bench's floor), f counted over exactly one ripple period, against a quarter of a 20 mV shift's change | ripple |
 | hdr | normal write of ~P into all 16 cells with test low | header_drop |
 | power | one measurement by phases, averaged over the product's sequence with a 2000-cycle window | measure_current |
 | leak | the gated state after a measurement, per block from a transient | gated_leakage |
