@@ -56,19 +56,20 @@ between the committed points at 1.08 and 1.32 V. ``k`` and ``r`` are written by
 
 The calibration assumes that the stressed pull-ups of the row shifted alike. When the cells age
 unevenly, a reading is weighted toward the most-aged pull-ups rather than averaged over the row.
-At tt and 27 C, four of the 16 cells at 100 mV with the rest fresh read 94.4 mV, and one cell at
-100 mV reads 30.2 mV (``make uneven`` on a0e8031). You should therefore take a reading as the
-shift of the row's few weakest pull-ups, which set its write margin, and not as its mean shift.
+At tt and 27 C, four of the 16 cells at 100 mV with the rest fresh read 89.6 mV, and one cell at
+100 mV reads 30.0 mV (``make uneven`` on the benches of 128e4e2). You should therefore take a
+reading as the shift of the row's few weakest pull-ups, which set its write margin, and not as
+its mean shift.
 The document "Uneven aging" gives the other cases.
 
 The factor k changes with process, because the array-supply step also moves the unaged
 opposite pull-up, the driven bit line and the access device. The cal bench at each corner's
 process, at 27 C with both supplies at 1.20 V, under the channel's step control, gives the
-table below: the tt column is the cal run of the clean-clone CI of e717465 (whose k equals the
-committed one, written by ``make calibrate``), the other four are ``signoff sim
-signoff/kalagewatch.toml cal --corner slow,fast,sf,fs --at supply_runs=0`` on e717465
-(extracted kw_ivs and kw_pkd). signoff gives no figure for those four, because the deck sets
-27 C against each corner's own temperature; their figures were read from the runs' logs with
+table below: the tt column is the cal run of ``make calibrate``, which wrote the committed k, and
+of the clean-clone CI of 128e4e2, which gave the same figures; the other four are ``signoff sim
+signoff/kalagewatch.toml cal --corner slow,fast,sf,fs --at supply_runs=0`` on the benches of
+128e4e2 (extracted kw_ivs and kw_pkd). signoff gives no figure for those four, because the deck
+sets 27 C against each corner's own temperature; their figures were read from the runs' logs with
 ``scripts/kwmeas.py``'s sensitivity, the formula of ``scripts/post_cal.py``. None of the five
 stopped.
 
@@ -82,34 +83,35 @@ stopped.
      - sf
      - fs
    * - f at 0 mV, MHz
-     - 138.26
-     - 95.20
-     - 194.02
-     - 142.71
-     - 130.73
+     - 138.28
+     - 95.23
+     - 193.99
+     - 142.72
+     - 130.74
    * - Shift sensitivity, %/mV
-     - 0.1547
-     - 0.1674
-     - 0.1495
-     - 0.1415
+     - 0.1546
+     - 0.1675
+     - 0.1489
+     - 0.1418
      - 0.1689
    * - Array-supply sensitivity, %/mV
-     - 0.2257
-     - 0.2441
-     - 0.2172
-     - 0.2236
-     - 0.2312
+     - 0.2256
+     - 0.2440
+     - 0.2165
+     - 0.2234
+     - 0.2315
    * - k
      - 0.685
      - 0.686
      - 0.688
-     - 0.633
+     - 0.635
      - 0.730
 
-The committed k is the typical one, so a die at the sf process reads 7.6 % low and one at the fs
+The committed k is the typical one, so a die at the sf process reads 7.3 % low and one at the fs
 process 6.5 % high, while ss and ff read within 0.4 %. The spread is larger than the plan's
 5 %. The read bench judges the result at every corner (read50_corners): at sf a 50 mV shift
-reads 46.3 mV at -20 C and 47.1 mV at 85 C, at fs 51.5 to 54.2 mV (clean-clone CI of e717465).
+reads 46.4 mV at -20 C and 47.2 mV at 85 C (46.5 mV at 27 C from the log of a run that signoff
+voided at a cell's flip), at fs 51.5 to 54.1 mV (clean-clone CI of 128e4e2).
 On the chain before kw_pkd's loop-margin repair, a k fitted over the five corners on the die's
 own sensitivity to a 30 mV step up of VDDA held the corners within 4.3 % but missed tt mismatch
 samples by up to 19 %, so the single typical k is kept.

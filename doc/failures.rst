@@ -364,6 +364,13 @@ The stops stay open as ``flip_stops`` in ``signoff/pending``. What is left to tr
 the node and device whose iterate first leaves its range in the failing attempt, which
 ngspice's output does not give without a build of its own.
 
+A change of the benches that leaves every step up to the flips as it was leaves the stops where
+they were: the clean-clone CI of 128e4e2, whose changes all come after the capture, stopped in
+the same nine transients as that of e717465. A change before the flips moves them: with a
+preset of the cells in place of the bench's write of P ("CI time set by the running ring and
+the bench's own write"), the cal run at tt stopped in its array-supply step at 2.058 us, where
+it had gone through before.
+
 Peak-detector loop margin lost in the layout
 --------------------------------------------
 
@@ -589,3 +596,118 @@ The held value does not depend on the drop's speed on its own. The design review
 records kw_pkd alone (extracted, tt, pkd_capture's 120 mV ramp over 2 us, 0.02 ns step) holding
 118.857, 118.867, 118.887 and 118.921 mV for drops of 0.1, 0.5, 2 and 10 ns, a 0.05 % spread;
 that run is not repeated in the benches. kw_pkd's stop was not changed.
+
+CI time set by the running ring and the bench's own write
+---------------------------------------------------------
+
+The clean-clone CI run of e717465 took 85 minutes on 8 cores against the 45 of its bar, with the
+channel benches about 35500 CPU-s of it, read's 36 runs half. Where one channel transient's time
+goes, measured on the read deck at tt, 27 C, nominal (written by ``signoff sim`` for e717465),
+by running it with ngspice alone to each phase's end, eight copies side by side: 86.7 CPU-s and
+17709 Newton iterations for a transient to 3.06 us, of which
+
+- 14.2 s to 0.2 us: the operating point, the bench's normal write of P at 5 to 21 ns (357
+  accepted points at a 0.02 ns median step) and the bias's start;
+- 1.1 s to 1.04 us; 5.5 s through the rail's switch to RS and the reset to 1.34 us; 6.5 s
+  through the write's start to 1.8 us; 14.5 s through the ramp's top and the flips to 2.1 us,
+  where the sine holds the step; 2.7 s to 2.84 us; 4.8 s through the write's end to 2.96 us;
+- 37.4 s in the 101 ns of running ring: 14 periods, about 540 Newton iterations a period, and
+  a third of the ring's points rejected by truncation error control.
+
+Candidates, each on that transient (fresh, 0 mV) unless said, with HOLD - VZ and f beside the
+iterations (before: 124.862 mV, 138.255 MHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Newton iterations
+     - HOLD - VZ, mV
+     - f, MHz
+     - Kept
+   * - The bench's normal write of P replaced by a 2 ns preset of the storage nodes through
+       1 mS (the .ic already sets them; the preset covers ngspice's transient fallback, and
+       pulls a wrong .ic to P within 1 ns)
+     - 16349 (-7.7 %)
+     - 124.862
+     - 138.255
+     - no: it changes every step before the flips, so which transients stop at a flip moves
+       ("Stops at the cells' flip under the step control"), and the cal run at tt, whose row
+       gates CI, then stopped in its array-supply step (2.058 us); with the write, the
+       capture's steps are those of the runs before, where cal goes through
+   * - With the preset, the sine at 62.5 MHz instead of 125 MHz (the step through the flips
+       0.53 ns instead of 0.28 ns)
+     - 14861 (-9.1 %)
+     - 124.857
+     - 138.270
+     - no: on the whole read deck of tt, 27 C, sample 6 the 50 mV run read f 113.183 MHz
+       against 117.419 MHz at 125 MHz, a 50 mV change of 11.39 % against 8.08 %: the lumped
+       flips of "One mismatch sample reads 50 mV as 72.5 mV" again
+   * - With both, the sine gated on only while the word line is above 0.3 V, to skip V(RS)'s
+       spikes at the rail's switch and the write's end
+     - 14869
+     - 124.855
+     - 138.265
+     - no: no gain
+   * - ``reltol=1e-3`` (with the preset, sine at 125 MHz)
+     - 7780 (-52 % against the preset alone)
+     - 125.169
+     - 138.026
+     - no: the ring's periods scatter by +-0.6 % from one to the next (46 periods at 62.5
+       MHz), so four periods read f to about 0.3 %, 2 mV of shift; at 62.5 MHz HOLD - VZ
+       moved by -0.9 mV
+   * - ``reltol=3e-4`` (with the preset, sine at 62.5 MHz)
+     - 11033 (-26 % against the same at ``reltol=1e-4``)
+     - 124.714
+     - 137.642
+     - no: HOLD - VZ -0.14 mV and f -0.45 %, and the ring's scatter not measured
+   * - ``trtol=14``
+     - 14700 (-17 %)
+     - 124.845
+     - 137.993
+     - no: f -0.19 %
+   * - ``abstol=1e-10``
+     - 16809 (-5 %)
+     - 124.863
+     - 138.270
+     - no: small gain
+   * - ``itl4=30``; ``vntol=1e-5``
+     - 17709; 17424
+     - 124.862
+     - 138.255; 138.270
+     - no: no gain, or 1.6 %
+
+Then the ring, whose periods cost the most and come after the capture, so that changing them
+leaves the steps through the flips, and with them the stops, as they were. Its periods after
+the release read +2.6, +0.5, +0.1 and +0.04 % against its steady f and then stay within 0.03 %
+(46 periods), so kw_ctrl now releases it one clk cycle before the window instead of two
+(``RUN_CYCLES``: 2.75 periods at tt, 1.9 at the slowest corner), f is still taken over four
+periods from the window's second rising edge, and each chan, read, cal and c4 run's first
+transient stops 100 ns into the window instead of 150. Taking f from the first edge after a
+one-cycle release read the fresh and the aged run 0.03 and 0.05 % high, which moved the 50 mV
+change by 0.2 % of itself, so the benches keep the second edge. On the whole read deck of tt,
+27 C, nominal (four transients), run side by side with its predecessor with ngspice alone, this
+took 399 CPU-s against 467 CPU-s on the benches of e717465 (-15 %).
+
+The ripple bench ran each of its ten transients 250 ns into the window and took f over two
+ripple periods from the first to the last rising edge. That leaves out up to one VCO period of
+the ripple, at a phase that changes with the run: on the ripple run at tt (``signoff sim``,
+e717465's benches), the 180 degree run's offset from the quiet run read +1.117 MHz over one
+ripple period and +1.205 MHz over two. Counting edges over exactly the span, with the edge
+index interpolated at both ends, read +1.286 and +1.282 MHz, and the 0 degree run -1.365 and
+-1.372 MHz. The bench now counts over exactly one ripple period (``kwmeas.span_frequency``) and
+stops 120 ns into the window. On those waveforms the figure at tt reads 6.48 mV, against 5.95 mV
+from the first-to-last count over two periods (as the clean-clone CI of e717465 read it) and
+6.50 mV counted over exactly two: a difference of the count, not of the circuit. With the ring's
+release above, the ripple deck of tt took 1144 CPU-s against 1693 before (the two decks side by
+side, ngspice alone).
+
+The clean-clone CI of 128e4e2, with these changes, took 92 minutes, against 85 for the CI of
+e717465; its runs took longer for the same work (top, almost unchanged, 5748 against 4487 s), so
+the two runs' times do not compare, and the bar of 45 minutes stays missed. signoff starts the
+runs in the order of the specification's rows, whatever the order of the benches in the
+configuration (a run with top, ripple and cal listed before read still started with chan and
+read, and was stopped), so top's and cal's long runs start last and the run's last 14 minutes
+held only them. What is left: the 45-minute bar asks for about half of the channel benches'
+CPU time, and the steps up to the flips cannot change without moving the stops, one of which
+then landed in cal, whose row gates CI.

@@ -33,9 +33,10 @@ is c with its four bits reversed, so the large shifts fall on both sides and alo
 Results
 -------
 
-The figures are from ``make uneven`` on a0e8031. The shifts are the ones read back from the
-devices, and the reading uses ``S_die`` = 0.149695 %/mV from the fresh case and the stepped one
-(138.188 and 128.777 MHz).
+The figures are from ``make uneven`` on the benches of 128e4e2, under the channel's step control
+(``doc/convergence.rst``); none of its seven transients stopped. The shifts are the ones read
+back from the devices, and the reading uses ``S_die`` = 0.154571 %/mV from the fresh case and
+the stepped one (138.279 and 128.920 MHz).
 
 .. list-table::
    :header-rows: 1
@@ -51,44 +52,44 @@ devices, and the reading uses ``S_die`` = 0.149695 %/mV from the fresh case and 
      - none
      - 0
      - 0
-     - 138.188
+     - 138.279
      - 0.00
      - \-
    * - uniform
      - all 16 at 50 mV
      - 50
      - 50
-     - 127.845
+     - 127.592
      - 50.00
      - 1.000
    * - one
      - cell 2 at 100 mV
      - 6.25
      - 100
-     - 131.933
-     - 30.24
-     - 4.838
+     - 131.861
+     - 30.03
+     - 4.804
    * - quarter
      - cells 0, 4, 9, 13 at 100 mV
      - 25
      - 100
-     - 118.668
-     - 94.36
-     - 3.775
+     - 119.133
+     - 89.58
+     - 3.583
    * - half
      - even cells at 100 mV
      - 50
      - 100
-     - 117.526
-     - 99.88
-     - 1.998
+     - 118.102
+     - 94.40
+     - 1.888
    * - spread
      - 0 to 100 mV in 16 steps
      - 50
      - 100
-     - 119.891
-     - 88.45
-     - 1.769
+     - 120.080
+     - 85.15
+     - 1.703
 
 The uniform case reads exactly 50 mV because k was fitted on the same 50 mV uniform shift at tt
 by the cal bench, so it shows that this bench reproduces that run.
@@ -98,11 +99,12 @@ Reading an unevenly aged row
 
 A reading is weighted toward the most-aged pull-ups of the row and is not their mean. Once a
 quarter of the cells carry a shift, the row reads close to that shift whatever the other cells
-hold, while a single cell at 100 mV reads 30 mV, nearly five times the row's mean. You should
-take a reading as an estimate of the shift of the row's few weakest pull-ups, which set its write
-margin, and note that a lone outlying cell is read at about a third of its shift.
+hold (89.6 mV for a quarter, 94.4 mV for half at 100 mV), while a single cell at 100 mV reads
+30 mV, nearly five times the row's mean. You should take a reading as an estimate of the shift
+of the row's few weakest pull-ups, which set its write margin, and note that a lone outlying
+cell is read at about a third of its shift.
 
-The top of V(RS) in the one-cell case is 3.65 mV below the fresh one (68.55 against 72.20 mV),
+The top of V(RS) in the one-cell case is 3.64 mV below the fresh one (68.59 against 72.22 mV),
 close to a sixteenth of the fresh top (4.51 mV). This suggests that the aged cell flips early in
 the word line's ramp and takes its whole current out of the row before the other cells reach
 their top.
@@ -110,8 +112,8 @@ their top.
 Limits of these figures
 -----------------------
 
-The figures are from one run at the typical corner and 27 C without mismatch. The transients
-use the benches' 1 ns largest step, which can put several cells' flips into one step (the
-section "One mismatch sample reads 50 mV as 72.5 mV" of Design failures). Because an uneven row
-is read through the order of its flips, these figures can move when the channel's step control
-changes, and they must be rerun then.
+The figures are from one run at the typical corner and 27 C without mismatch. Under the 1 ns
+largest step of the benches before the step control (``make uneven`` on a0e8031), the same
+cases read 30.24 (one cell), 94.36 (a quarter), 99.88 (half) and 88.45 mV (spread), because
+that step could put several cells' flips into one step (the section "One mismatch sample reads
+50 mV as 72.5 mV" of Design failures); an uneven row is read through the order of its flips.

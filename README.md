@@ -30,8 +30,8 @@ array supply, and a shift is read as `-(delta / fresh) / (k x S_V x r(VDDA))`; t
 
 Every figure below is from a simulation with kw_ivs and kw_pkd as extracted from their layouts
 and the other blocks as schematics with estimated wire loads. The last column names the run.
-"CI of e717465" is the sign-off run inside the clean-clone `.ci/run` of e717465 (empty HOME,
-CI=true, 8 cores), which exited 0 in 85 minutes: kalagewatch SIGNOFF OPEN (15 of 22 spec items
+"CI of 128e4e2" is the sign-off run inside the clean-clone `.ci/run` of 128e4e2 (empty HOME,
+CI=true, 8 cores), which exited 0 in 92 minutes: kalagewatch SIGNOFF OPEN (15 of 22 spec items
 passed, every failure on the pending list, both planted faults caught), kw_ivs and kw_pkd SIGNOFF
 PASS. Rows marked open are in `signoff/pending` with their reason. Where signoff voided a run
 because a transient stopped at a cell's flip, the figure given is read from that run's log,
@@ -39,43 +39,44 @@ where the bench's own rerun of the transient went through, and it is marked so.
 
 | Row | Limit | Result | Corners | Status | Run |
 |---|---|---|---|---|---|
-| shift20 | >= 1 % | 4.23 slow, 3.25 sf; from the logs of voided runs 3.03 tt, 2.82 fast, 3.12 fs | all | open (voided at tt, fast, fs) | CI of e717465 |
-| monotonic | >= 0 % | smallest 10 mV step 2.09 slow, 1.61 sf; from the logs 1.51 tt, 0.75 fast, 1.53 fs (fast 40 mV and fs 90 mV have no figure) | all | open (voided at tt, fast, fs) | CI of e717465 |
-| read50 | <= 15 mV | 0.06 to 3.47 mV in the 19 runs measured (worst -20 C sample 2) | tt, 8 samples, -20/27/85 C | open (5 of 24 runs voided) | CI of e717465 |
-| read50_corners | <= 15 mV | 0.53 to 4.97 mV in the 11 runs measured (worst slow -20 C) | slow, fast, sf, fs at -20/27/85 C | open (sf 27 C voided) | CI of e717465 |
-| read5 (stretch) | <= 2 mV | 0.03 to 0.17 mV in the five samples measured | tt 27 C, 8 samples | printed | CI of e717465 |
-| ripple | < 5 mV | missed: 5.95 tt, 6.86 slow, 6.27 fast, 7.12 sf, 6.00 fs against a quarter of a 20 mV run's change; the bench's own floor (the same four phases at zero amplitude) 0.02, 0.14, 0.00, 0.01, 0.00 mV | all | open | CI of e717465 |
-| header_drop | <= 10 mV | 1.02 mV | slow, 85 C | met | CI of e717465 |
-| measure_current | <= 400 uA | 214.3 uA over the product's sequence (logic not counted) | tt | met | CI of e717465 |
-| gated_leakage | <= 50 nA | 22.2 nA | fast, 85 C | met | CI of e717465 |
-| function_typical | >= 0.05 %/mV | 0.182 %/mV (fresh 44, aged 40 in a 16-cycle window) | tt | met | CI of e717465 |
-| function_corners | 0 failures | 0 at every corner (fresh 21 to 65, delta -2 to -5; P, ~P and P read back) | all | met | CI of e717465 |
-| peak_loop_stability | >= 45 deg | 59.8 tt, 64.4 slow, 51.4 fast, 61.2 sf, 54.2 fs | all | met | CI of e717465 |
-| ivs_loop_stability (own) | >= 45 deg | 77.3 to 77.9 (worst fast), kw_ivs extracted, 0 to 550 uA | all | met | CI of e717465 |
-| vco_loop_stability (own) | >= 45 deg | 49.8 tt, 48.0 slow, 54.7 fast, 48.4 sf, 52.2 fs, HOLD - VZ 0 to 200 mV | all | met | CI of e717465 |
-| bias_startup | >= 1 uA | 1.25 to 2.75 uA (worst slow) | all | met | CI of e717465 |
-| pkd_droop (own) | <= 1 mV | 0.28 fast, 0.09 fs | fast, fs at 85 C | met | CI of e717465 |
-| cal_fresh (own) | <= 2 % | k = 0.685385 and the supply correction (1.151 at 1.08 V, 0.901 at 1.32 V) from `make calibrate` under the step control (committed in 7ec9649); the CI's cal run moves k by 0.0 % | tt | met | CI of e717465 |
-| logic_reset | 0 unknown | 0 | - | met | CI of e717465 |
-| flow_setup / flow_hold / flow_violations | >= 0 / >= 0 / 0 | 0.331 ns / 0.114 ns / 0 | slow and fast libraries | met | CI of e717465 |
-| kw_ivs (kw_ivs.toml) | DRC, LVS, 1.70 <= G <= 1.78 | 0 errors, match, G 1.732 to 1.745 (extracted) | tt, slow, fast | met | CI of e717465 |
-| kw_pkd (kw_pkd.toml) | DRC, LVS, capture within 3 % | 0 errors, match, 0.90 to 1.10 % (extracted) | tt, slow, fast | met | CI of e717465 |
+| shift20 | >= 1 % | 4.22 slow, 3.25 sf; from the logs of voided runs 3.03 tt, 2.78 fast, 3.09 fs | all | open (voided at tt, fast, fs) | CI of 128e4e2 |
+| monotonic | >= 0 % | smallest 10 mV step 2.08 slow, 1.61 sf; from the logs 1.51 tt, 0.83 fast, 1.54 fs over the steps with both ends (fast 40 mV and fs 90 mV have no figure) | all | open (voided at tt, fast, fs) | CI of 128e4e2 |
+| read50 | <= 15 mV | 0.03 to 3.29 mV in the 19 runs measured (worst -20 C sample 2); 0.08 to 2.28 mV from the logs of the five voided runs | tt, 8 samples, -20/27/85 C | open (5 of 24 runs voided) | CI of 128e4e2 |
+| read50_corners | <= 15 mV | 0.25 to 5.02 mV in the 11 runs measured (worst slow -20 C); sf 27 C reads 46.51 mV from its log | slow, fast, sf, fs at -20/27/85 C | open (sf 27 C voided) | CI of 128e4e2 |
+| read5 (stretch) | <= 2 mV | 0.02 to 0.19 mV in the five samples measured; 0.03 to 0.15 mV from the logs of samples 3, 4 and 5 | tt 27 C, 8 samples | printed | CI of 128e4e2 |
+| ripple | < 5 mV | missed: 6.46 tt, 6.28 slow, 5.66 fast, 6.65 sf, 5.88 fs against a quarter of a 20 mV run's change, f counted over exactly one ripple period; the bench's own floor (the same four phases at zero amplitude) 0.04, 0.01, 0.00, 0.00, 0.00 mV | all | open | CI of 128e4e2 |
+| header_drop | <= 10 mV | 1.02 mV | slow, 85 C | met | CI of 128e4e2 |
+| measure_current | <= 400 uA | 214.2 uA over the product's sequence (logic not counted) | tt | met | CI of 128e4e2 |
+| gated_leakage | <= 50 nA | 22.2 nA | fast, 85 C | met | CI of 128e4e2 |
+| function_typical | >= 0.05 %/mV | 0.136 %/mV (fresh 44, aged 41 in a 16-cycle window) | tt | met | CI of 128e4e2 |
+| function_corners | 0 failures | 0 at every corner (fresh 21 to 65, delta -2 to -5; P, ~P and P read back) | all | met | CI of 128e4e2 |
+| peak_loop_stability | >= 45 deg | 59.8 tt, 64.4 slow, 51.4 fast, 61.2 sf, 54.2 fs | all | met | CI of 128e4e2 |
+| ivs_loop_stability (own) | >= 45 deg | 77.3 to 77.9 (worst fast), kw_ivs extracted, 0 to 550 uA | all | met | CI of 128e4e2 |
+| vco_loop_stability (own) | >= 45 deg | 49.8 tt, 48.0 slow, 54.7 fast, 48.4 sf, 52.2 fs, HOLD - VZ 0 to 200 mV | all | met | CI of 128e4e2 |
+| bias_startup | >= 1 uA | 1.25 to 2.75 uA (worst slow) | all | met | CI of 128e4e2 |
+| pkd_droop (own) | <= 1 mV | 0.28 fast, 0.09 fs | fast, fs at 85 C | met | CI of 128e4e2 |
+| cal_fresh (own) | <= 2 % | k = 0.685137 and the supply correction (1.151 at 1.08 V, 0.901 at 1.32 V) from `make calibrate` (committed in 128e4e2); the CI's cal run moves k by 0.0 % | tt | met | CI of 128e4e2 |
+| logic_reset | 0 unknown | 0 | - | met | CI of 128e4e2 |
+| flow_setup / flow_hold / flow_violations | >= 0 / >= 0 / 0 | 0.438 ns / 0.120 ns / 0 | slow and fast libraries | met | CI of 128e4e2 |
+| kw_ivs (kw_ivs.toml) | DRC, LVS, 1.70 <= G <= 1.78 | 0 errors, match, G 1.732 to 1.745 (extracted) | tt, slow, fast | met | CI of 128e4e2 |
+| kw_pkd (kw_pkd.toml) | DRC, LVS, capture within 3 % | 0 errors, match, 0.90 to 1.10 % (extracted) | tt, slow, fast | met | CI of 128e4e2 |
 | model_agreement, logic_bench | | not built | | open | |
 
 The channel reads the row at every corner: over 0 to 100 mV the counted frequency falls 15.6 %
-at tt and 16.5 % at sf (13.9 % fast to 21.3 % slow), monotonic in every 10 mV step that has a
+at tt and 16.5 % at sf (13.8 % fast to 21.3 % slow), monotonic in every 10 mV step that has a
 figure. The capture's figures are converged: shift20 and the 50 mV change of f move by at most
-0.16 % of themselves when the step control through the flips is made twice as fine, and two
+0.29 % of themselves when the step control through the flips is made twice as fine, and two
 mismatch samples' readings by 0.14 mV (`doc/convergence.rst`). What stays open is mostly
 numerical. At the onset of a cell's flip a Newton attempt can wander off; ngspice evaluates the
 kit's OSDI models at the last iterate, so every smaller retry starts from it until the solution
 holds NaN, ngspice stops with 'timestep too small', and signoff voids the run, although the
 bench's own rerun of that transient goes through where a figure is given above. Nine channel
 transients of the CI run stopped this way (chan at tt 60 mV, fast 40 mV, fs 90 mV; read at tt
-27 C samples 3, 4 and 5, -20 and 85 C sample 5, and sf 27 C), the same as in the unfinished
-clean-clone run of 7ec9649 with the same decks: which transients stop is fixed by the inputs,
-and every change tried so far (the iteration limit, the solver's pivoting, a Newton guard on
-the row's nodes) only moved the stops to other transients (`doc/failures.rst`, "Stops at the
+27 C samples 3, 4 and 5, -20 and 85 C sample 5, and sf 27 C), the same as in the clean-clone
+CI of e717465, whose steps up to the flips are the same: which transients stop is fixed by the
+inputs, and every change tried so far (the iteration limit, the solver's pivoting, a Newton
+guard on the row's nodes, a preset of the cells in place of the bench's write of P) only moved
+the stops to other transients (`doc/failures.rst`, "Stops at the
 cells' flip under the step control"). The ripple through kw_bias, the CI's time and the model
 and logic bench still to be built are the other open items. The whole circuit's fresh count at
 tt (44 in 16 cycles) agrees with chan's f(0) (138.3 MHz, 44.2 counts) within the count's
@@ -83,29 +84,35 @@ quantisation.
 
 ### Cost of CI
 
-The clean-clone `.ci/run` of e717465 took 85 minutes on 8 cores, the sign-off's spec group
-4945 s of it, against the 30-minute aim and a 45-minute bar, so `ci_time` stays open. Its channel
+The clean-clone `.ci/run` of 128e4e2 took 92 minutes on 8 cores, the sign-off's spec group
+5401 s of it, against the 30-minute aim and a 45-minute bar, so `ci_time` stays open. Its channel
 benches, from their run folders (`python3 scripts/cost_table.py
 build/signoff/kalagewatch/spec chan read ripple cal top` after the run; run time is each run's
 wall time with one thread, eight runs sharing the cores):
 
 | Bench | Runs | Transients | Simulated, us | Run time, s | Longest run, s |
 |---|---|---|---|---|---|
-| chan | 5 | 58 | 180.6 | 5835 | 1310 |
-| read | 36 | 154 | 478.3 | 17356 | 664 |
-| ripple | 5 | 50 | 162.5 | 7240 | 1844 |
-| cal | 1 | 7 | 21.6 | 625 | 625 |
-| top | 5 | 10 | 40.0 | 4487 | 1136 |
+| chan | 5 | 58 | 179.2 | 5410 | 1215 |
+| read | 36 | 154 | 473.4 | 19388 | 742 |
+| ripple | 5 | 50 | 155.0 | 6054 | 1472 |
+| cal | 1 | 7 | 21.4 | 771 | 771 |
+| top | 5 | 10 | 40.0 | 5748 | 1412 |
 
-read's 36 runs of four or five transients are half of it; the longest single runs are ripple's
-and chan's, each ten or more transients in one run. One chan transient at tt costs about 17700
-Newton iterations (3764 accepted and 1463 rejected points; ngspice's `rusage` on the sign-off
-deck under this step control, run alone), 83 % of it in device evaluation, and a third to a half
-of its points are the running ring (2515 of 4921 accepted points in the first transient, whose
-window runs 150 ns). The CI's notes
-say that an operating point of chan and one of ripple were reached only through ngspice's
-transient fallback; every chan, read and ripple transient checks that the test write flipped
-all 16 cells and prints the bias current it ran with.
+These times are not comparable with the clean-clone CI of e717465 (85 minutes; chan 5835,
+read 17356, ripple 7240, cal 625, top 4487 s): top, whose work changed only by 20 ns less of
+running ring a transient, took 28 % longer here, so the machine ran slower in this run. The
+change is measured on decks run side by side with their predecessors, ngspice alone: the read
+deck of tt, 27 C, nominal (four transients) took 467 CPU-s on the benches of e717465 and 399
+CPU-s on those of 128e4e2 (-15 %), and the ripple deck of tt (ten transients) 1693 and 1144
+CPU-s (-32 %). One channel transient at tt costs about 17700 Newton iterations on the benches of
+e717465, 83 % of it in device evaluation, and 43 % of its CPU time is the 14 periods of running
+ring; on 128e4e2 the ring runs 11 periods a transient
+(`doc/failures.rst`, "CI time set by the running ring and the bench's own write", has the
+profile and every candidate tried). signoff starts the runs in the order of the specification's
+rows, so top's and cal's long runs start last: the last 14 minutes of this run held only top's
+aged runs and cal. The CI's notes say that an operating point of chan and one of ripple were
+reached only through ngspice's transient fallback; every chan, read and ripple transient
+checks that the test write flipped all 16 cells and prints the bias current it ran with.
 
 ### Records outside CI
 
@@ -122,17 +129,18 @@ Each from its own make target, outside the sign-off configuration:
   6702361, doc/crossings.rst): at VDDA 1.32 V with VDDM 1.08 V at -20 C the channel gives shift20
   2.43 % (ss) and 2.18 % (sf) and monotonic 1.01 and 0.68 %; the misses there are listed as
   `crossings` and `vco_range`.
-- Uneven aging (`make uneven` on a0e8031, tt, at the 1 ns step before the step control;
-  `doc/uneven_aging.rst`): one cell at 100 mV reads 30.2 mV; a reading is the shift of the
-  row's weakest pull-ups, not their mean.
-- k per process at 27 C under the step control (`signoff sim` of cal at slow, fast, sf and fs with
-  `--at supply_runs=0` on e717465, read from its logs; tt from the CI run): 0.685 tt, 0.686 ss,
-  0.688 ff, 0.633 sf, 0.730 fs (doc/datasheet.rst); the committed typical k reads an sf die 7.6 %
-  low and an fs die 6.5 % high, beyond the plan's 5 %, which `read50_corners` judges.
+- Uneven aging (`make uneven` on the benches of 128e4e2, tt, 27 C; `doc/uneven_aging.rst`): one
+  cell at 100 mV reads 30.0 mV, four 89.6 mV; a reading is the shift of the row's weakest
+  pull-ups, not their mean.
+- k per process at 27 C (`signoff sim` of cal at slow, fast, sf and fs with `--at
+  supply_runs=0` on the benches of 128e4e2, read from its logs; tt from `make calibrate` and the
+  CI run): 0.685 tt, 0.686 ss, 0.688 ff, 0.635 sf, 0.730 fs (doc/datasheet.rst); the committed
+  typical k reads an sf die 7.3 % low and an fs die 6.5 % high, beyond the plan's 5 %, which
+  `read50_corners` judges.
 
 ## Levels
 
-The whole channel at 0 mV of aging (chan, CI of e717465, extracted kw_ivs and kw_pkd; tt, fast
+The whole channel at 0 mV of aging (chan, CI of 128e4e2, extracted kw_ivs and kw_pkd; tt, fast
 and fs from the logs of runs voided at one other shift):
 
 | Quantity | tt | slow | fast | sf | fs |
@@ -141,8 +149,8 @@ and fs from the logs of runs voided at one other shift):
 | VIV - VZ at the top, mV | 128.2 | 68.2 | 198.7 | 87.8 | 169.0 |
 | HOLD - VZ, mV | 124.9 | 65.6 | 192.1 | 84.8 | 164.9 |
 | held fraction (HOLD - VZ)/(VIV - VZ) | 0.974 | 0.962 | 0.967 | 0.966 | 0.976 |
-| its spread over 0 to 100 mV, % | 0.17 | 0.47 | 1.76 | 0.38 | 0.14 |
-| HOLD's relative change over V(RS)'s at 50 mV | 0.99 | 1.00 | 1.08 | 1.03 | 1.01 |
+| its spread over 0 to 100 mV, % | 0.17 | 0.47 | 1.75 | 0.38 | 0.14 |
+| HOLD's relative change over V(RS)'s at 50 mV | 0.99 | 1.00 | 1.08 | 1.02 | 1.01 |
 | f at 0 / 100 mV, MHz | 138.3 / 116.7 | 66.9 / 52.6 | 200.4 / 172.6 | 110.1 / 91.9 | 143.6 / 121.4 |
 | bias core current, uA | 4.68 | 3.51 | 6.14 | 4.35 | 4.99 |
 
