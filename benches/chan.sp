@@ -7,12 +7,7 @@ set num_threads=1
 
 .include $ROOT/benches/kw_drawn.ctl
 
-* the first run stops 100 ns into the window, which holds the sixth edge down to 70 MHz (the
-* slowest corner's fresh f is 95 MHz at 27 C); later runs stop 8.5 periods of the last f into
-* the window (kw_measure.ctl)
-let t_first_stop = t_win_cs + 100e-9
-set t_stop = "$&t_first_stop"
-
+* each run ends at the VCO's sixth rising edge in the window (kw_measure.ctl)
 foreach shift 0 10 20 30 40 50 60 70 80 90 100
   set tag = s$shift
   .include $ROOT/benches/kw_age.ctl

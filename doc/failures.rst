@@ -711,3 +711,27 @@ read, and was stopped), so top's and cal's long runs start last and the run's la
 held only them. What is left: the 45-minute bar asks for about half of the channel benches'
 CPU time, and the steps up to the flips cannot change without moving the stops, one of which
 then landed in cal, whose row gates CI.
+
+The ring was then tried once more, on the chan deck of tt written by ``signoff sim`` (one
+transient, 0 mV, 100 ns into the window, ngspice alone, seven copies side by side; before:
+19053 Newton iterations, 88.4 CPU-s, HOLD - VZ 124.865 mV, f 138.279 MHz):
+
+- A sine gated on by the run pin, to hold the ring's step short and even: at 500 MHz with
+  ``reltol=1e-4``, 20756 iterations and f 138.380 MHz (+0.07 %); with ``reltol=1e-3``, 9692
+  iterations (41.7 s) but f 137.217 MHz (-0.77 %), and at 1 GHz 11437 iterations and f
+  138.007 MHz (-0.20 %); with ``reltol=3e-4`` at 500 MHz, 14494 iterations (65.6 s), f
+  138.222 MHz (-0.04 %) and HOLD - VZ 125.064 mV (+0.2 mV, so the steps through the flips
+  move). ``reltol=1e-3`` alone: 8992 iterations, f 137.391 MHz. Not kept: the ring's f follows
+  the step to a few tenths of a percent wherever the tolerance is eased.
+- Ending each transient at the VCO's sixth rising edge in the window, the last that the
+  measurement reads, instead of a fixed time (``benches/kw_edges.ctl``: ngspice pauses the
+  transient at the window's opening and at each crossing of VDDM/2, and it is not resumed after
+  the sixth rise): 14598 iterations, 63.4 CPU-s (-28 % on a first transient, which ran 100 ns
+  into the window), HOLD - VZ the same, f 138.284 MHz. The first pause moves the steps after it
+  a little, so f moves by up to 0.013 % (chan at tt through ``signoff sim``, 0 to 40 mV: 138.284,
+  136.189, 134.089, 131.952, 129.765 MHz against 138.279, 136.193, 134.089, 131.957,
+  129.782 MHz); nothing before the window moves, so the stops stay where they were. A later
+  transient, which ran 8.5 of the last run's periods into the window, now runs about six. Kept:
+  the 400 ns bound of every transient holds six edges down to 15 MHz, so the rerun of a
+  transient that ended short of edges goes, and with it the thin margin of the 100 ns first
+  window at the slowest run (chan at slow, -20 C, 1.08 V: 66.9 MHz, seven periods in 105 ns).
