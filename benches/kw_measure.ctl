@@ -1,15 +1,23 @@
 * one measurement of the channel, printed under $tag
-* The transient ends at the VCO's sixth rising edge in the window (kw_edges.ctl), or 400 ns into
-* the window if the VCO gives fewer edges, which holds six down to 15 MHz (the slowest corner's
-* fresh f is 66.9 MHz, chan at slow: -20 C, 1.08 V).
-let t_bound = t_win_cs + 400e-9
-set t_stop = "$&t_bound"
-.include $ROOT/benches/kw_edges.ctl
+.include $ROOT/benches/kw_tran.ctl
 let vh = 0.5 * v(vddm)[0]
 let t_first = -1
 let t_last = -1
 meas tran t_first when v(vco_out)=vh rise=2 from=$&t_win_cs
 meas tran t_last when v(vco_out)=vh rise=6 from=$&t_win_cs
+
+* rerun a measurement that ended short of edges, 400 ns into the window
+if t_last lt 0
+  echo "$tag: fewer than 6 VCO edges in the window, rerunning longer"
+  let t_long = t_win_cs + 400e-9
+  set t_stop = "$&t_long"
+  .include $ROOT/benches/kw_tran.ctl
+  let vh = 0.5 * v(vddm)[0]
+  let t_first = -1
+  let t_last = -1
+  meas tran t_first when v(vco_out)=vh rise=2 from=$&t_win_cs
+  meas tran t_last when v(vco_out)=vh rise=6 from=$&t_win_cs
+end
 
 * capture: V(RS) and VIV at their tops, HOLD when the ring starts
 meas tran vrs_pk max v(vrs) from=$&t_twr_cs to=$&t_twr_end_cs
@@ -39,15 +47,18 @@ end
 let ibias_ua = 1e6 * abs(@n.xtop.xmon.xbias.xmn1.nsg13_lv_nmos[ids])
 echo "ibias_{$tag}_ua = $&ibias_ua"
 
-* mean frequency over 4 periods from the second rising edge in the window. Four periods give f
-* within 0.01 % of eight. The ring has run one clk cycle (2.75 periods at tt) when the window
-* opens; its periods after the release read +2.6, +0.5, +0.1 and +0.04 % against the steady f
-* and then stay within 0.03 % (read deck, tt, 27 C, 46 periods), so the four periods from the
-* second edge are steady. From the first edge, a fresh and an aged run
+* mean frequency over 4 periods from the second rising edge in the window; size the next run
+* from it. Four periods give f within 0.01 % of eight, and 8.5 periods of this run's f still
+* hold six rising edges after a 16 % fall of f. The ring has run one clk cycle (2.75 periods at
+* tt) when the window opens; its periods after the release read +2.6, +0.5, +0.1 and +0.04 %
+* against the steady f and then stay within 0.03 % (read deck, tt, 27 C, 46 periods), so the
+* four periods from the second edge are steady. From the first edge, a fresh and an aged run
 * read 0.03 and 0.05 % high, which moved the 50 mV change by 0.2 % of itself.
 if t_last gt 0
   let f_mhz = 4 / (t_last - t_first) / 1e6
   echo "f_{$tag}_mhz = $&f_mhz"
+  let t_next = t_win_cs + 8.5 / (f_mhz * 1e6)
+  set t_stop = "$&t_next"
 else
   echo "$tag: no frequency, the VCO gave fewer than 6 edges in the window"
 end

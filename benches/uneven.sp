@@ -13,6 +13,8 @@ save v(temp_now)
 .include $ROOT/benches/kw_drawn.ctl
 let vdda_run = vdda_cs
 echo "vdda_run_v = $&vdda_run"
+let t_first_stop = t_win_cs + 100e-9
+set t_stop = "$&t_first_stop"
 
 * Cells are picked by the side of their stressed pull-up, because the word line is one node
 * and the 16 cells are alike. P stresses the left pull-up in cells 2 3 4 5 9 11 12 14 and the

@@ -68,11 +68,6 @@ and sample 3's calibration step (2.074 us). In both the bench's rerun of the tra
 through and the figures above use it, but signoff voids the runs. The control twice as fine
 stopped in none of its runs. The stops stay open as ``flip_stops`` in ``signoff/pending``.
 
-Since the record, each transient ends at the VCO's sixth rising edge in the window instead of a
-fixed time (``benches/kw_edges.ctl``). Nothing before the window moves, and f moves by at most
-0.013 % (chan at tt, 0 to 40 mV, ``doc/failures.rst``, "CI time set by the running ring and the
-bench's own write"); the record was not rerun.
-
 The same record on the benches of d268b86 (the ring released two clk cycles before the window,
 f from the window's second edge over 8.5 periods, the first run 150 ns into the window) passed
 too: shift20 3.033 and 3.030 % at tt, 3.254 and 3.254 % at sf, the 50 mV change 7.734 and

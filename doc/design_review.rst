@@ -163,7 +163,7 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
    * - R25
      - Per-die calibration and four ripple phases raise the CPU count.
      - CI time
-     - f over four periods from the window's second edge, the ring released one cycle before the window, each channel transient ended at the VCO's sixth rising edge in the window, the ripple counted over one ripple period, and the step held short only through the flips (``doc/convergence.rst``). CI still takes longer than its bar (``doc/failures.rst``, "CI time set by the running ring and the bench's own write").
+     - f over four periods from the window's second edge, the ring released one cycle before the window, each run's first transient 100 ns into the window, the ripple counted over one ripple period, and the step held short only through the flips (``doc/convergence.rst``). CI still takes longer than its bar (``doc/failures.rst``, "CI time set by the running ring and the bench's own write").
      - the CI run's wall time and cost table, recorded in the README
    * - R26
      - The channel's operating point did not converge at slow, and one run started from a wrong state.
@@ -219,9 +219,8 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
        time and more than half in the running ring.
      - no room for the model bench; a 2-core machine could not land
      - A 10 ns largest step outside the flips, the frequency over four VCO periods instead of
-       eight, and each transient ended at the VCO's sixth rising edge in the window
-       (``benches/kw_edges.ctl``). CI still takes longer than 45 minutes (``ci_time`` in
-       ``signoff/pending``).
+       eight with the run stopped 8.5 periods into the window, and the first run stopped
+       150 ns into it instead of 200 ns.
      - the cost table of the README, from the clean-clone CI run
    * - R33
      - Every channel figure is taken from the held value, which moved with the step control

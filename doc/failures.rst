@@ -360,6 +360,15 @@ Attempts, on sign-off decks written by ``signoff sim`` for 7ec9649 and run alone
   stopped too. So the iterate that holds NaN is not only on those nodes, and the guard
   moves the stops like the other changes. Not kept; the runs were ended when the stop was seen.
 
+- The sine at 250 MHz, the convergence record's control twice as fine through the flips, on
+  chan at all five corners and read at tt, -20 C, samples 1 to 5 (``signoff sim`` on a worktree
+  of the benches of 9dea631 with that one change, so with the paused transients of "CI time set
+  by the running ring and the bench's own write"): chan at tt went through 0 to 90 mV and fs 0 to 90 mV
+  (voided at 60 and 90 mV at 125 MHz), slow and sf through all eleven, but chan at fast still
+  stopped in its 40 mV run (1.801 us), as it does at 125 MHz and did under the Newton guard.
+  The run was ended there. Not kept: the fast stop stays, and the finer sine costs more through
+  the flips.
+
 The stops stay open as ``flip_stops`` in ``signoff/pending``. What is left to try is to find
 the node and device whose iterate first leaves its range in the failing attempt, which
 ngspice's output does not give without a build of its own.
@@ -724,14 +733,17 @@ transient, 0 mV, 100 ns into the window, ngspice alone, seven copies side by sid
   move). ``reltol=1e-3`` alone: 8992 iterations, f 137.391 MHz. Not kept: the ring's f follows
   the step to a few tenths of a percent wherever the tolerance is eased.
 - Ending each transient at the VCO's sixth rising edge in the window, the last that the
-  measurement reads, instead of a fixed time (``benches/kw_edges.ctl``: ngspice pauses the
-  transient at the window's opening and at each crossing of VDDM/2, and it is not resumed after
-  the sixth rise): 14598 iterations, 63.4 CPU-s (-28 % on a first transient, which ran 100 ns
-  into the window), HOLD - VZ the same, f 138.284 MHz. The first pause moves the steps after it
-  a little, so f moves by up to 0.013 % (chan at tt through ``signoff sim``, 0 to 40 mV: 138.284,
-  136.189, 134.089, 131.952, 129.765 MHz against 138.279, 136.193, 134.089, 131.957,
-  129.782 MHz); nothing before the window moves, so the stops stay where they were. A later
-  transient, which ran 8.5 of the last run's periods into the window, now runs about six. Kept:
-  the 400 ns bound of every transient holds six edges down to 15 MHz, so the rerun of a
-  transient that ended short of edges goes, and with it the thin margin of the 100 ns first
-  window at the slowest run (chan at slow, -20 C, 1.08 V: 66.9 MHz, seven periods in 105 ns).
+  measurement reads, instead of a fixed time: ngspice paused the transient at the window's
+  opening (``stop when time > ...``) and at each crossing of VDDM/2 after it, the control script
+  counted the rises between ``resume`` commands, and the transient was left paused after the
+  sixth. On the transient above: 14598 iterations, 63.4 CPU-s (-28 % on a first transient),
+  HOLD - VZ the same, f 138.284 MHz; the pause at the window's opening moves the steps after it
+  a little (one pause there alone gave the same f), and chan at tt through ``signoff sim`` read
+  f within 0.013 % of the benches' over 0 to 40 mV, nothing before the window moving. About
+  -15 % on a read run. Not kept: on the read decks of tt at -20 C, samples 1 to 5 (written by
+  ``signoff sim`` with the sine at 250 MHz, below), 7 of 17 transients stopped with 'timestep
+  too small' on VCO_OUT in the running ring, each at the step right after a ``resume`` (2.981
+  to 3.026 us). The stop repeats when the deck is run alone, and the same transient cut out of
+  it (sample 1 at 50 mV) stops with the pauses and goes through without them (f 142.455 MHz) or
+  with only the pause at the window's opening (142.445 MHz). Why a resume stops the run was not
+  found; a bench that pauses its transient can void runs that the plain transient finishes.
