@@ -369,6 +369,24 @@ Attempts, on sign-off decks written by ``signoff sim`` for 7ec9649 and run alone
   The run was ended there. Not kept: the fast stop stays, and the finer sine costs more through
   the flips.
 
+- The probes' capacitance. A probe copy's truncation error is held to reltol of its charge
+  only once that charge exceeds chgtol (10 fC): on 10 pF from 1 mV, so a low storage node's
+  first departure from 0 V at a flip's onset is stepped coarsely. On 1 nF that threshold is
+  10 uV, on 10 nF 1 uV (the lag kept at 1 ps). Tested on every transient of chan at the five
+  corners, read's 36 runs and cal at tt, each cut at 2.5 us (past every flip, before the
+  window; ngspice alone on the decks ``signoff sim`` wrote for 58eab0d's benches, 217
+  transients a set). At 10 pF, the nine decks whose runs CI voided were run and each stopped
+  again at its flip, so the cut decks reproduce CI's stops. At 1 nF all 217 ran, the nine
+  went through, and five other runs stopped: read at tt -20 C sample 8 at 50 mV (2.022 us),
+  85 C sample 2 fresh (2.097 us), and slow's 27 C calibration step, which its -20, 27 and
+  85 C runs share (2.332 us); 1 nF cost 13 % more Newton iterations (chan at tt, 0 and 50 mV,
+  whole transients: HOLD - VZ +0.01 mV, f +0.01 %). With ``itl4=1000`` added, the -20 C sample
+  8 transient still stopped (2.038 us). At 10 nF both of the first two went through, but chan
+  at fast stopped again in its 40 mV run (1.804 us), after 12 of the 42 decks; 10 nF cost 27 %
+  more iterations to 2.5 us. The runs were ended there. Not kept: five voided runs instead of
+  nine is the lottery of "every change moves the stops" again, at a higher cost, and the whole
+  circuit's runs at 1 nF (top, which gates CI) were not run.
+
 The stops stay open as ``flip_stops`` in ``signoff/pending``. What is left to try is to find
 the node and device whose iterate first leaves its range in the failing attempt, which
 ngspice's output does not give without a build of its own.
