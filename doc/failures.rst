@@ -363,8 +363,8 @@ Attempts, on sign-off decks written by ``signoff sim`` for 7ec9649 and run alone
 - The sine at 250 MHz, the convergence record's control twice as fine through the flips, on
   chan at all five corners and read at tt, -20 C, samples 1 to 5 (``signoff sim`` on a worktree
   of the benches of 9dea631 with that one change, so with the paused transients of "CI time set
-  by the running ring and the bench's own write"): chan at tt went through 0 to 90 mV and fs 0 to 90 mV
-  (voided at 60 and 90 mV at 125 MHz), slow and sf through all eleven, but chan at fast still
+  by the running ring and the bench's own write"): chan at tt went through 0 to 90 mV and fs 0
+  to 90 mV (voided at 60 and 90 mV at 125 MHz), slow and sf through all eleven, but chan at fast still
   stopped in its 40 mV run (1.801 us), as it does at 125 MHz and did under the Newton guard.
   The run was ended there. Not kept: the fast stop stays, and the finer sine costs more through
   the flips.
@@ -374,15 +374,15 @@ Attempts, on sign-off decks written by ``signoff sim`` for 7ec9649 and run alone
   first departure from 0 V at a flip's onset is stepped coarsely. On 1 nF that threshold is
   10 uV, on 10 nF 1 uV (the lag kept at 1 ps). Tested on every transient of chan at the five
   corners, read's 36 runs and cal at tt, each cut at 2.5 us (past every flip, before the
-  window; ngspice alone on the decks ``signoff sim`` wrote for 58eab0d's benches, 217
+  window; ngspice alone on the decks ``signoff sim`` wrote for 58eab0d's benches, 210
   transients a set). At 10 pF, the nine decks whose runs CI voided were run and each stopped
-  again at its flip, so the cut decks reproduce CI's stops. At 1 nF all 217 ran, the nine
+  again at its flip, so the cut decks reproduce CI's stops. At 1 nF all 210 ran, the nine
   went through, and five other runs stopped: read at tt -20 C sample 8 at 50 mV (2.022 us),
   85 C sample 2 fresh (2.097 us), and slow's 27 C calibration step, which its -20, 27 and
-  85 C runs share (2.332 us); 1 nF cost 13 % more Newton iterations (chan at tt, 0 and 50 mV,
-  whole transients: HOLD - VZ +0.01 mV, f +0.01 %). With ``itl4=1000`` added, the -20 C sample
+  85 C runs share (2.332 us); 1 nF cost 13 to 15 % more Newton iterations (chan at tt, 0 and
+  50 mV, whole transients: HOLD - VZ +0.01 mV, f +0.01 %). With ``itl4=1000`` added, the -20 C sample
   8 transient still stopped (2.038 us). At 10 nF both of the first two went through, but chan
-  at fast stopped again in its 40 mV run (1.804 us), after 12 of the 42 decks; 10 nF cost 27 %
+  at fast stopped again in its 40 mV run (1.804 us), after 8 of the 42 decks; 10 nF cost 27 %
   more iterations to 2.5 us. The runs were ended there. Not kept: five voided runs instead of
   nine is the lottery of "every change moves the stops" again, at a higher cost, and the whole
   circuit's runs at 1 nF (top, which gates CI) were not run.
@@ -757,8 +757,8 @@ transient, 0 mV, 100 ns into the window, ngspice alone, seven copies side by sid
   sixth. On the transient above: 14598 iterations, 63.4 CPU-s (-28 % on a first transient),
   HOLD - VZ the same, f 138.284 MHz; the pause at the window's opening moves the steps after it
   a little (one pause there alone gave the same f), and chan at tt through ``signoff sim`` read
-  f within 0.013 % of the benches' over 0 to 40 mV, nothing before the window moving. About
-  -15 % on a read run. Not kept: on the read decks of tt at -20 C, samples 1 to 5 (written by
+  f within 0.013 % of the benches' over 0 to 40 mV, nothing before the window moving; about
+  -15 % on a read run, estimated and not measured. Not kept: on the read decks of tt at -20 C, samples 1 to 5 (written by
   ``signoff sim`` with the sine at 250 MHz, below), 7 of 17 transients stopped with 'timestep
   too small' on VCO_OUT in the running ring, each at the step right after a ``resume`` (2.981
   to 3.026 us). The stop repeats when the deck is run alone, and the same transient cut out of

@@ -75,8 +75,9 @@ transients of the CI run stopped this way (chan at tt 60 mV, fast 40 mV, fs 90 m
 27 C samples 3, 4 and 5, -20 and 85 C sample 5, and sf 27 C), the same as in the clean-clone
 CI of e717465, whose steps up to the flips are the same: which transients stop is fixed by the
 inputs, and every change tried so far (the iteration limit, the solver's pivoting, a Newton
-guard on the row's nodes, a preset of the cells in place of the bench's write of P) only moved
-the stops to other transients (`doc/failures.rst`, "Stops at the
+guard on the row's nodes, a preset of the cells in place of the bench's write of P, the sine
+through the flips at 250 MHz, probes of 1 nF and 10 nF on the storage nodes) only moved the
+stops to other transients (`doc/failures.rst`, "Stops at the
 cells' flip under the step control"). The ripple through kw_bias, the CI's time and the model
 and logic bench still to be built are the other open items. The whole circuit's fresh count at
 tt (44 in 16 cycles) agrees with chan's f(0) (138.3 MHz, 44.2 counts) within the count's
@@ -108,7 +109,10 @@ CPU-s (-32 %). One channel transient at tt costs about 17700 Newton iterations o
 e717465, 83 % of it in device evaluation, and 43 % of its CPU time is the 14 periods of running
 ring; on 128e4e2 the ring runs 11 periods a transient
 (`doc/failures.rst`, "CI time set by the running ring and the bench's own write", has the
-profile and every candidate tried). signoff starts the runs in the order of the specification's
+profile and every candidate tried). Two later candidates were not kept: a short forced step in
+the ring, or a looser reltol, moves f by 0.04 to 0.8 %; and ending each transient at the
+window's sixth VCO edge, by pausing it at each crossing (-28 % on a first transient), stopped
+runs right after a resume. signoff starts the runs in the order of the specification's
 rows, so top's and cal's long runs start last: the last 14 minutes of this run held only top's
 aged runs and cal. The CI's notes say that an operating point of chan and one of ripple were
 reached only through ngspice's transient fallback; every chan, read and ripple transient
