@@ -33,7 +33,10 @@ and the other blocks as schematics with estimated wire loads. The last column na
 "CI of 128e4e2" is the sign-off run inside the clean-clone `.ci/run` of 128e4e2 (empty HOME,
 CI=true, 8 cores), which exited 0 in 92 minutes: kalagewatch SIGNOFF OPEN (15 of 22 spec items
 passed, every failure on the pending list, both planted faults caught), kw_ivs and kw_pkd SIGNOFF
-PASS. Rows marked open are in `signoff/pending` with their reason. Where signoff voided a run
+PASS. The clean-clone `.ci/run` of fae9128, whose benches differ from 128e4e2's only in
+comments, gave the same figures and stopped in the same nine transients (exit 0 in 74 minutes,
+kalagewatch SIGNOFF OPEN with 15 of 22 spec items, kw_ivs and kw_pkd SIGNOFF PASS). Rows marked
+open are in `signoff/pending` with their reason. Where signoff voided a run
 because a transient stopped at a cell's flip, the figure given is read from that run's log,
 where the bench's own rerun of the transient went through, and it is marked so.
 
@@ -85,23 +88,26 @@ quantisation.
 
 ### Cost of CI
 
-The clean-clone `.ci/run` of 128e4e2 took 92 minutes on 8 cores, the sign-off's spec group
-5401 s of it, against the 30-minute aim and a 45-minute bar, so `ci_time` stays open. Its channel
+The clean-clone `.ci/run` of fae9128 took 74 minutes on 8 cores, the sign-off's spec group
+4316 s of it, against the 30-minute aim and a 45-minute bar, so `ci_time` stays open. Its channel
 benches, from their run folders (`python3 scripts/cost_table.py
 build/signoff/kalagewatch/spec chan read ripple cal top` after the run; run time is each run's
-wall time with one thread, eight runs sharing the cores):
+wall time with one thread, eight runs sharing the cores), beside the clean-clone CI of 128e4e2,
+whose benches do the same work (92 minutes, spec group 5401 s):
 
-| Bench | Runs | Transients | Simulated, us | Run time, s | Longest run, s |
+| Bench | Runs | Transients | Simulated, us | Run time, s (128e4e2) | Longest run, s (128e4e2) |
 |---|---|---|---|---|---|
-| chan | 5 | 58 | 179.2 | 5410 | 1215 |
-| read | 36 | 154 | 473.4 | 19388 | 742 |
-| ripple | 5 | 50 | 155.0 | 6054 | 1472 |
-| cal | 1 | 7 | 21.4 | 771 | 771 |
-| top | 5 | 10 | 40.0 | 5748 | 1412 |
+| chan | 5 | 58 | 179.2 | 4989 (5410) | 1146 (1215) |
+| read | 36 | 154 | 473.4 | 15962 (19388) | 642 (742) |
+| ripple | 5 | 50 | 155.0 | 4541 (6054) | 1111 (1472) |
+| cal | 1 | 7 | 21.4 | 581 (771) | 581 (771) |
+| top | 5 | 10 | 40.0 | 4208 (5748) | 1039 (1412) |
 
-These times are not comparable with the clean-clone CI of e717465 (85 minutes; chan 5835,
-read 17356, ripple 7240, cal 625, top 4487 s): top, whose work changed only by 20 ns less of
-running ring a transient, took 28 % longer here, so the machine ran slower in this run. The
+The same work took 8 to 27 % less time in the run of fae9128: the machine's speed moves these
+times by that much from one run to the next. Nor are the times of 128e4e2 comparable with the
+clean-clone CI of e717465 (85 minutes; chan 5835, read 17356, ripple 7240, cal 625, top
+4487 s): top, whose work changed only by 20 ns less of running ring a transient, took 28 %
+longer in the run of 128e4e2. The
 change is measured on decks run side by side with their predecessors, ngspice alone: the read
 deck of tt, 27 C, nominal (four transients) took 467 CPU-s on the benches of e717465 and 399
 CPU-s on those of 128e4e2 (-15 %), and the ripple deck of tt (ten transients) 1693 and 1144
