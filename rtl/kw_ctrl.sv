@@ -10,10 +10,10 @@ module kw_ctrl #(
     parameter int WRITE_CYCLES  = 75,
     parameter int SETTLE_CYCLES = 5,
     // The ring is steady within 0.1 % three periods after its release (read deck, tt, 27 C). One
-    // cycle is 2.75 periods at tt and 27 C, 3.9 at fast (194 MHz) and 1.3 at the slowest run's
-    // 66.9 MHz (chan at slow, -20 C, 1.08 V), where the window's second edge, from which f is
-    // taken, comes 2.3 to 3.3 periods after the release, alike in fresh and aged runs. Every
-    // channel transient simulates this cycle, so one serves.
+    // cycle is 2.75 periods at tt and 27 C, 3.9 at fast, 27 C (194 MHz) and 1.3 at the slowest
+    // run's 66.9 MHz (chan at slow, -20 C, 1.08 V), where the window's second edge, from which f
+    // is taken, comes 2.3 to 3.3 periods after the release; the ring's settling there was not
+    // measured. Every channel transient simulates this cycle.
     parameter int RUN_CYCLES    = 1,
     parameter int TIMEOUT_EXTRA = 64,
     parameter int MIN_WINDOW    = 16

@@ -103,8 +103,9 @@ whose benches do the same work (92 minutes, spec group 5401 s):
 | cal | 1 | 7 | 21.4 | 581 (771) | 581 (771) |
 | top | 5 | 10 | 40.0 | 4208 (5748) | 1039 (1412) |
 
-The same work took 8 to 27 % less time in the run of fae9128: the machine's speed moves these
-times by that much from one run to the next. Nor are the times of 128e4e2 comparable with the
+The same work took 8 to 27 % less time in the run of fae9128, and the clean-clone `.ci/run` of
+35d6b43 (README and pending changed only) took 67 minutes (spec group 3929 s): the machine's
+speed moves these times by that much from one run to the next. Nor are the times of 128e4e2 comparable with the
 clean-clone CI of e717465 (85 minutes; chan 5835, read 17356, ripple 7240, cal 625, top
 4487 s): top, whose work changed only by 20 ns less of running ring a transient, took 28 %
 longer in the run of 128e4e2. The
@@ -119,8 +120,8 @@ profile and every candidate tried). Two later candidates were not kept: a short 
 the ring, or a looser reltol, moves f by 0.04 to 0.8 %; and ending each transient at the
 window's sixth VCO edge, by pausing it at each crossing (-28 % on a first transient), stopped
 runs right after a resume. signoff starts the runs in the order of the specification's
-rows, so top's and cal's long runs start last: the last 14 minutes of this run held only top's
-aged runs and cal. The CI's notes say that an operating point of chan and one of ripple were
+rows, so top's and cal's long runs start last: the last 14 minutes of the run of 128e4e2 held
+only top's aged runs and cal. The CI's notes say that an operating point of chan and one of ripple were
 reached only through ngspice's transient fallback; every chan, read and ripple transient
 checks that the test write flipped all 16 cells and prints the bias current it ran with.
 
