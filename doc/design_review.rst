@@ -219,8 +219,9 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
        time and more than half in the running ring.
      - no room for the model bench; a 2-core machine could not land
      - A 10 ns largest step outside the flips, the frequency over four VCO periods instead of
-       eight with the run stopped 8.5 periods into the window, and the first run stopped
-       150 ns into it instead of 200 ns.
+       eight with the run stopped 8.5 periods into the window, the ring released one clk cycle
+       before the window, and the first run stopped 100 ns into it instead of 200 ns. CI still
+       takes longer than 45 minutes (``ci_time`` in ``signoff/pending``).
      - the cost table of the README, from the clean-clone CI run
    * - R33
      - Every channel figure is taken from the held value, which moved with the step control
