@@ -52,7 +52,9 @@ typical chain. A reading at any temperature and supply is
 
 with ``r(VDDA)`` the sensitivity at the reading's array supply relative to 1.20 V, linear
 between the committed points at 1.08 and 1.32 V. ``k`` and ``r`` are written by
-``make calibrate`` to ``cal/kcal.inc`` from the cal bench at tt.
+``make calibrate`` to ``cal/kcal.inc`` from the cal bench at tt. The capture noise of N0, NV and
+the stored fresh count stays in every reading taken with them, so averaging readings does not
+remove it (see Noise).
 
 The calibration assumes that the stressed pull-ups of the row shifted alike. When the cells age
 unevenly, a reading is weighted toward the most-aged pull-ups rather than averaged over the row.
@@ -119,7 +121,7 @@ samples by up to 19 %, so the single typical k is kept.
 Noise
 -----
 
-The reading noise is an estimate from small-signal ``.noise``, because ngspice has no periodic
+The noise is an estimate from small-signal ``.noise``, because ngspice has no periodic
 noise analysis and its devices are silent in transient. You run it with ``make noise``, which
 runs ``benches/noise.sp`` at tt and 27 C with kw_ivs and kw_pkd extracted from their layouts
 and the other blocks as schematics (``benches/noise.toml``). The deck biases two copies of the monitor. The first sits
@@ -141,7 +143,7 @@ the first figure slightly low, so the estimate errs high.
 .. list-table::
    :header-rows: 1
 
-   * - Term
+   * - Term, one count
      - At HOLD, uV rms
      - Shift, mV rms
    * - Capture, HOLD while tracking, 1 Hz to 1 GHz
@@ -153,28 +155,68 @@ the first figure slightly low, so the estimate errs high.
    * - Total, rms sum
      - 605
      - 3.06
-   * - Budget
-     -
-     - < 1
    * - kT/C of C_H (1.02 pF), floor for comparison
      - 64
      - 0.32
-   * - Quantisation, one count in 40 us, kept apart
+   * - Quantisation, 1 LSB in 40 us, kept apart
      -
      - 0.114
 
-These figures are from ``make noise`` on c00b5d0. The estimate is three times the budget, and
-the capture sets it. VIV's own noise within the loop's bandwidth is 470 uV, from kw_ivs's
-resistors and devices, and kw_pkd and the bias add the rest, so HOLD carries nine times the
-kT/C of C_H. Flicker noise adds 113 uV at HOLD per decade at the low end (1 to 10 Hz), which is
-0.57 mV of shift for each decade further down. At pkd_loop's 75 nA of charge the capture is
-584 uV. Taking HOLD - VZ as one output gives 664 uV, because it also counts VZ's wideband noise,
-which the window averages.
+These figures are from ``make noise`` on c00b5d0 and give the noise of one count. One count alone
+is three times the plan's budget of 1 mV rms for a whole reading, and the capture sets it. VIV's
+own noise within the loop's bandwidth is 470 uV, from kw_ivs's resistors and devices, and kw_pkd
+and the bias add the rest, so HOLD carries nine times the kT/C of C_H. Flicker noise adds 113 uV
+at HOLD per decade at the low end (1 to 10 Hz), which is 0.57 mV of shift for each decade further
+down. At pkd_loop's 75 nA of charge the capture is 584 uV. Taking HOLD - VZ as one output gives
+664 uV, because it also counts VZ's wideband noise, which the window averages.
 
 The estimate leaves out the row's own current noise (an ideal current sets V(RS)), the supplies'
 noise, any correlation between the terms, and the ring's own jitter, which ``.noise`` cannot see
-because the ring switches. One count is one VCO period (7.2 ns at tt) of timing error
-accumulated over the window. The other corners were not run.
+because the ring switches. 1 LSB is one VCO period (7.2 ns at tt) of timing error accumulated over
+the window. The other corners were not run.
+
+A reading holds four counts, each with a capture of its own: N0 and NV of the calibration, the
+stored fresh count and the aged count. The fresh and aged counts enter ``delta / fresh`` directly.
+N0 and NV enter through S_V, and the 30 mV step changes f by 6.8 % at tt (0.2256 %/mV), so their
+relative noise enters S_V about 15 times larger. To first order, with every count carrying the
+3.06 mV of the table above and the captures independent, the fresh and aged counts give sqrt(2) x
+3.06 = 4.3 mV rms. S_V carries sqrt(2) x 3.06 mV x k / 30 mV = 9.9 % rms, with k = 0.685, and that
+term grows with the shift that is read. S_V and k are those of the cal run of ``make calibrate``
+(Calibration and reading).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term, one capture a count
+     - 50 mV reading, mV rms
+     - 5 mV reading, mV rms
+   * - Fresh and aged counts
+     - 4.3
+     - 4.3
+   * - N0 and NV through S_V
+     - 4.9
+     - 0.49
+   * - Total, rms sum
+     - 6.6
+     - 4.4
+   * - Part that stays with the die (N0, NV, fresh count)
+     - 5.8
+     - 3.1
+   * - Budget of the plan
+     - < 1
+     - < 1
+
+Only the aged count's part changes from one reading to the next. The rest stays in every
+reading of that die at that temperature and supply until N0, NV or the fresh count is taken
+again. At 5 mV the fresh and aged counts alone exceed the 2 mV of the stretch row, which the
+read bench judges on transients without device noise (row read5).
+
+You can lower the part that stays by taking N0, NV and each fresh count as the mean of 16
+measurements. By the same arithmetic it then falls to 1.45 mV rms at 50 mV and 0.77 mV rms at
+5 mV, a single reading is 3.4 and 3.2 mV rms, and the mean of 16 readings is 1.6 and 1.1 mV rms.
+These figures hold for the white part of the noise. Flicker noise is shared by counts taken
+close together and does not average. ``make noise`` gives only its 1 to 10 Hz decade, so how
+much of the 593 uV fails to average over 16 measurements was not estimated.
 
 Logic ports
 -----------

@@ -190,10 +190,12 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
        phases, whose largest change is printed beside the figure as ``floor_mv``.
      - ripple at every corner
    * - R29
-     - The ``.noise`` estimate of the reading noise is 3.06 mV rms against the plan's 1 mV,
-       mostly kw_ivs's output noise held while the peak loop tracks at 38.8 MHz.
+     - The ``.noise`` estimate is 3.06 mV rms for one count, mostly kw_ivs's output noise held
+       while the peak loop tracks at 38.8 MHz. A reading holds four counts (N0, NV, fresh,
+       aged), 6.6 mV rms at 50 mV against the plan's 1 mV.
      - blocks the plan's noise budget
-     - None yet. The estimate stays in ``signoff/pending`` as noise_estimate.
+     - None yet. The estimate stays in ``signoff/pending`` as noise_estimate, and the datasheet
+       gives the reading's figure.
      - ``make noise`` at tt
    * - R30
      - Only cell 2's flip was checked, so a run in which another cell did not flip could still

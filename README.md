@@ -36,7 +36,9 @@ passed, every failure on the pending list, both planted faults caught), kw_ivs a
 PASS. The clean-clone `.ci/run` of fae9128, whose benches differ from 128e4e2's only in
 comments, gave the same figures and stopped in the same nine transients (exit 0 in 74 minutes,
 kalagewatch SIGNOFF OPEN with 15 of 22 spec items, kw_ivs and kw_pkd SIGNOFF PASS). Rows marked
-open are in `signoff/pending` with their reason. Where signoff voided a run
+open are in `signoff/pending` with their reason. The transients carry no device noise, so read50,
+read50_corners and read5 give a reading's error without its noise, which is estimated from
+`.noise` under "Records outside CI". Where signoff voided a run
 because a transient stopped at a cell's flip, the figure given is read from that run's log,
 where the bench's own rerun of the transient went through, and it is marked so.
 
@@ -44,9 +46,9 @@ where the bench's own rerun of the transient went through, and it is marked so.
 |---|---|---|---|---|---|
 | shift20 | >= 1 % | 4.22 slow, 3.25 sf; from the logs of voided runs 3.03 tt, 2.78 fast, 3.09 fs | all | open (voided at tt, fast, fs) | CI of 128e4e2 |
 | monotonic | >= 0 % | smallest 10 mV step 2.08 slow, 1.61 sf; from the logs 1.51 tt, 0.83 fast, 1.54 fs over the steps with both ends (fast 40 mV and fs 90 mV have no figure) | all | open (voided at tt, fast, fs) | CI of 128e4e2 |
-| read50 | <= 15 mV | 0.03 to 3.29 mV in the 19 runs measured (worst -20 C sample 2); 0.08 to 2.28 mV from the logs of the five voided runs | tt, 8 samples, -20/27/85 C | open (5 of 24 runs voided) | CI of 128e4e2 |
+| read50 | <= 15 mV | 0.03 to 3.29 mV in the 19 runs measured (worst -20 C sample 2); 0.08 to 2.28 mV from the logs of the five voided runs; noiseless transients | tt, 8 samples, -20/27/85 C | open (5 of 24 runs voided) | CI of 128e4e2 |
 | read50_corners | <= 15 mV | 0.25 to 5.02 mV in the 11 runs measured (worst slow -20 C); sf 27 C reads 46.51 mV from its log | slow, fast, sf, fs at -20/27/85 C | open (sf 27 C voided) | CI of 128e4e2 |
-| read5 (stretch) | <= 2 mV | 0.02 to 0.19 mV in the five samples measured; 0.03 to 0.15 mV from the logs of samples 3, 4 and 5 | tt 27 C, 8 samples | printed | CI of 128e4e2 |
+| read5 (stretch) | <= 2 mV | 0.02 to 0.19 mV in the five samples measured; 0.03 to 0.15 mV from the logs of samples 3, 4 and 5; noiseless transients, while the reading noise of a 5 mV reading, 4.4 mV rms (make noise on c00b5d0), exceeds the 2 mV | tt 27 C, 8 samples | printed | CI of 128e4e2 |
 | ripple | < 5 mV | missed: 6.46 tt, 6.28 slow, 5.66 fast, 6.65 sf, 5.88 fs against a quarter of a 20 mV run's change, f counted over exactly one ripple period; the bench's own floor (the same four phases at zero amplitude) 0.04, 0.01, 0.00, 0.00, 0.00 mV | all | open | CI of 128e4e2 |
 | header_drop | <= 10 mV | 1.02 mV | slow, 85 C | met | CI of 128e4e2 |
 | measure_current | <= 400 uA | 214.2 uA over the product's sequence (logic not counted) | tt | met | CI of 128e4e2 |
@@ -130,8 +132,13 @@ checks that the test write flipped all 16 cells and prints the bias current it r
 Each from its own make target, outside the sign-off configuration:
 
 - Reading noise, an estimate from `.noise` (`make noise` on c00b5d0, tt, 27 C, before the step
-  control): 3.06 mV rms of shift against the plan's 1 mV budget, 3.00 mV of it from the capture
-  (HOLD carries 593 uV while the peak loop tracks); open as `noise_estimate`.
+  control): one count carries 3.06 mV rms of shift, 3.00 mV of it from the capture (HOLD carries
+  593 uV while the peak loop tracks). A reading holds four counts (N0, NV, the stored fresh count
+  and the aged count), which with one capture each give 6.6 mV rms at 50 mV and 4.4 mV rms at
+  5 mV, against the plan's 1 mV budget per reading and read5's 2 mV. Of these, 5.8 and 3.1 mV
+  stay with the die until N0, NV or the fresh count is taken again, so averaging readings does
+  not remove them (the datasheet's Noise section gives the arithmetic, with S_V and k at tt from
+  `make calibrate`). Open as `noise_estimate`.
 - Case C4, a fresh count taken under ~P and read under P (`make c4` on ae6505b, tt, 27 C, before
   the step control): a false shift of -2.30 mV at the nominal point and 11.3 mV rms over mismatch
   samples 1, 2, 3, 5 and 6; sample 4 voided at the cells' flip. The datasheet's rule: store the
