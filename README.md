@@ -106,26 +106,29 @@ whose benches do the same work (92 minutes, spec group 5401 s):
 | top | 5 | 10 | 40.0 | 4208 (5748) | 1039 (1412) |
 
 The same work took 8 to 27 % less time in the run of fae9128, and the clean-clone `.ci/run` of
-35d6b43 (README and pending changed only) took 67 minutes (spec group 3929 s): the machine's
-speed moves these times by that much from one run to the next. Nor are the times of 128e4e2 comparable with the
-clean-clone CI of e717465 (85 minutes; chan 5835, read 17356, ripple 7240, cal 625, top
-4487 s): top, whose work changed only by 20 ns less of running ring a transient, took 28 %
-longer in the run of 128e4e2. The
-change is measured on decks run side by side with their predecessors, ngspice alone: the read
-deck of tt, 27 C, nominal (four transients) took 467 CPU-s on the benches of e717465 and 399
-CPU-s on those of 128e4e2 (-15 %), and the ripple deck of tt (ten transients) 1693 and 1144
-CPU-s (-32 %). One channel transient at tt costs about 17700 Newton iterations on the benches of
-e717465, 83 % of it in device evaluation, and 43 % of its CPU time is the 14 periods of running
-ring; on 128e4e2 the ring runs 11 periods a transient
-(`doc/failures.rst`, "CI time set by the running ring and the bench's own write", has the
-profile and every candidate tried). Two later candidates were not kept: a short forced step in
-the ring, or a looser reltol, moves f by 0.04 to 0.8 %; and ending each transient at the
-window's sixth VCO edge, by pausing it at each crossing (-28 % on a first transient), stopped
-runs right after a resume. signoff starts the runs in the order of the specification's
-rows, so top's and cal's long runs start last: the last 14 minutes of the run of 128e4e2 held
-only top's aged runs and cal. The CI's notes say that an operating point of chan and one of ripple were
-reached only through ngspice's transient fallback; every chan, read and ripple transient
-checks that the test write flipped all 16 cells and prints the bias current it ran with.
+35d6b43 (README and pending changed only) took 67 minutes (spec group 3929 s): the machine's speed
+moves these times by that much from one run to the next. Nor are the times of 128e4e2 comparable
+with the clean-clone CI of e717465 (85 minutes; chan 5835, read 17356, ripple 7240, cal 625, top
+4487 s): top, whose work changed only by 20 ns less of running ring a transient, took 28 % longer
+in the run of 128e4e2. The change is measured on decks run side by side with their predecessors,
+ngspice alone: the read deck of tt, 27 C, nominal (four transients) took 467 CPU-s on the benches
+of e717465 and 399 CPU-s on those of 128e4e2 (-15 %), and the ripple deck of tt (ten transients)
+1693 and 1144 CPU-s (-32 %). One channel transient at tt costs about 17700 Newton iterations on
+the benches of e717465, 83 % of it in device evaluation, and 43 % of its CPU time is the 14
+periods of running ring; on 128e4e2 the ring runs 11 periods a transient (`doc/failures.rst`, "CI
+time set by the running ring and the bench's own write", has the profile and every candidate
+tried). Two later candidates were not kept: a short forced step in the ring, or a looser reltol,
+moves f by 0.04 to 0.8 %; and ending each transient at the window's sixth VCO edge, by pausing it
+at each crossing (-28 % on a first transient), stopped runs right after a resume. signoff starts
+the runs in the order of the specification's rows, so top's and cal's long runs start last: the
+last 14 minutes of the run of 128e4e2 held only top's aged runs and cal. The CI's notes say that
+an operating point of chan and one of ripple were reached only through ngspice's transient
+fallback; every chan, read and ripple transient checks that the test write flipped all 16 cells
+and prints the bias current it ran with. The clean-clone `.ci/run` of aaa3c39 (documents changed
+only; empty HOME, CI=true, 8 cores) exited 0 in 169 minutes (spec group 9893 s); its sign-off
+table gave the README's figures, and the same nine runs stopped at a cell's flip. Its benches ran
+the same transients as those of fae9128 at 2.2 to 2.5 times the run time (chan 10873, read 34960,
+ripple 11232, cal 1342, top 10222 s); the cause of that slowdown was not looked into.
 
 ### Records outside CI
 
