@@ -1,11 +1,12 @@
 * kalagewatch step control through the cells' flips
 
 * A sine on a node of its own, gated on while V(RS) carries the row's test-write current,
-* holds the time step near 0.3 ns from the ramp's last part through every flip, so the top
-* taken at the first cell's fold does not depend on the step. Elsewhere the truncation error
-* sets the step, up to the 10 ns largest step of kw_tran.ctl. Each part only reads circuit
-* nodes and loads none of them.
-.param step_force_freq=125meg step_gate_v=20m
+* holds the time step short from the ramp's last part through every flip (about half the 0.3 ns
+* that 125 MHz holds), so the top taken at the first cell's fold does not depend on the step.
+* Trapezoidal integration needs 250 MHz: at 125 MHz HOLD - VZ read 0.4 mV high at tt, 20 mV.
+* Elsewhere the truncation error sets the step, up to the 10 ns largest step of kw_tran.ctl.
+* Each part only reads circuit nodes and loads none of them.
+.param step_force_freq=250meg step_gate_v=20m
 
 * envelope of V(RS): 1 ns attack, 30 ns decay
 bstep_env 0 step_env i = 1m * 0.5 * ((v(vrs) - v(step_env)) + sqrt((v(vrs) - v(step_env))^2 + 1e-10))

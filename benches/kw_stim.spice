@@ -52,24 +52,31 @@ vsae b_sae 0 0
 .param held_inverse=0
 .param d_set={vdd*(1-held_inverse)} d_clear={vdd*held_inverse}
 .csparam held_inverse_cs={held_inverse}
-vd0 b_d0 0 pwl(0 {d_clear} {t_data} {d_clear} {t_data+tedge} {d_set})
-vd1 b_d1 0 pwl(0 {d_clear} {t_data} {d_clear} {t_data+tedge} {d_set})
-vd2 b_d2 0 pwl(0 {d_set} {t_data} {d_set} {t_data+tedge} {d_clear})
-vd3 b_d3 0 pwl(0 {d_set} {t_data} {d_set} {t_data+tedge} {d_clear})
-vd4 b_d4 0 pwl(0 {d_set} {t_data} {d_set} {t_data+tedge} {d_clear})
-vd5 b_d5 0 pwl(0 {d_set} {t_data} {d_set} {t_data+tedge} {d_clear})
-vd6 b_d6 0 pwl(0 {d_clear} {t_data} {d_clear} {t_data+tedge} {d_set})
-vd7 b_d7 0 pwl(0 {d_clear} {t_data} {d_clear} {t_data+tedge} {d_set})
-vd8 b_d8 0 pwl(0 {d_clear} {t_data} {d_clear} {t_data+tedge} {d_set})
-vd9 b_d9 0 pwl(0 {d_set} {t_data} {d_set} {t_data+tedge} {d_clear})
-vd10 b_d10 0 pwl(0 {d_clear} {t_data} {d_clear} {t_data+tedge} {d_set})
-vd11 b_d11 0 pwl(0 {d_set} {t_data} {d_set} {t_data+tedge} {d_clear})
-vd12 b_d12 0 pwl(0 {d_set} {t_data} {d_set} {t_data+tedge} {d_clear})
-vd13 b_d13 0 pwl(0 {d_clear} {t_data} {d_clear} {t_data+tedge} {d_set})
-vd14 b_d14 0 pwl(0 {d_set} {t_data} {d_set} {t_data+tedge} {d_clear})
-vd15 b_d15 0 pwl(0 {d_clear} {t_data} {d_clear} {t_data+tedge} {d_set})
 
-* kit buffers drive every pin
+* The data pins hold still from t_data to the end of the run, so one kit buffer drives the
+* eight pins of each level of P, each through its wire
+vd_one b_d_one 0 pwl(0 {d_set} {t_data} {d_set} {t_data+tedge} {d_clear})
+vd_zero b_d_zero 0 pwl(0 {d_clear} {t_data} {d_clear} {t_data+tedge} {d_set})
+xbuf_d_one d_one b_d_one vddd 0 sg13g2_buf_1
+xbuf_d_zero d_zero b_d_zero vddd 0 sg13g2_buf_1
+rwire_d0 d0 d_zero 1
+rwire_d1 d1 d_zero 1
+rwire_d2 d2 d_one 1
+rwire_d3 d3 d_one 1
+rwire_d4 d4 d_one 1
+rwire_d5 d5 d_one 1
+rwire_d6 d6 d_zero 1
+rwire_d7 d7 d_zero 1
+rwire_d8 d8 d_zero 1
+rwire_d9 d9 d_one 1
+rwire_d10 d10 d_zero 1
+rwire_d11 d11 d_one 1
+rwire_d12 d12 d_one 1
+rwire_d13 d13 d_zero 1
+rwire_d14 d14 d_one 1
+rwire_d15 d15 d_zero 1
+
+* kit buffers drive the control pins
 xbuf_en en b_en vddd 0 sg13g2_buf_1
 xbuf_test test b_test vddd 0 sg13g2_buf_1
 xbuf_pd_rst pd_rst b_pd_rst vddd 0 sg13g2_buf_1
@@ -78,22 +85,6 @@ xbuf_pre_n pre_n b_pre_n vddd 0 sg13g2_buf_1
 xbuf_we we b_we vddd 0 sg13g2_buf_1
 xbuf_wli wli b_wli vddd 0 sg13g2_buf_1
 xbuf_sae sae b_sae vddd 0 sg13g2_buf_1
-xbuf_d0 d0 b_d0 vddd 0 sg13g2_buf_1
-xbuf_d1 d1 b_d1 vddd 0 sg13g2_buf_1
-xbuf_d2 d2 b_d2 vddd 0 sg13g2_buf_1
-xbuf_d3 d3 b_d3 vddd 0 sg13g2_buf_1
-xbuf_d4 d4 b_d4 vddd 0 sg13g2_buf_1
-xbuf_d5 d5 b_d5 vddd 0 sg13g2_buf_1
-xbuf_d6 d6 b_d6 vddd 0 sg13g2_buf_1
-xbuf_d7 d7 b_d7 vddd 0 sg13g2_buf_1
-xbuf_d8 d8 b_d8 vddd 0 sg13g2_buf_1
-xbuf_d9 d9 b_d9 vddd 0 sg13g2_buf_1
-xbuf_d10 d10 b_d10 vddd 0 sg13g2_buf_1
-xbuf_d11 d11 b_d11 vddd 0 sg13g2_buf_1
-xbuf_d12 d12 b_d12 vddd 0 sg13g2_buf_1
-xbuf_d13 d13 b_d13 vddd 0 sg13g2_buf_1
-xbuf_d14 d14 b_d14 vddd 0 sg13g2_buf_1
-xbuf_d15 d15 b_d15 vddd 0 sg13g2_buf_1
 
 * cells hold P, or ~P with held_inverse=1
 .param q_set={vdda*(1-held_inverse)} q_clear={vdda*held_inverse}

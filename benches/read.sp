@@ -14,7 +14,7 @@ save v(temp_now)
 .include $ROOT/benches/kw_drawn.ctl
 let vdda_run = vdda_cs
 echo "vdda_run_v = $&vdda_run"
-let t_first_stop = t_win_cs + 100e-9
+let t_first_stop = t_win_cs + 70e-9
 set t_stop = "$&t_first_stop"
 
 * fresh and aged at the run's supply and temperature

@@ -33,28 +33,31 @@ let phase_ref = -360 * ripple_freq_cs * t_cap
 set phase_ref = "$&phase_ref"
 destroy all
 
-* run each phase referred to the capture with no ripple and with the ripple
-* The zero-amplitude runs keep the source and its phase, so whatever they move f by is the
-* bench's own floor.
+* run each phase referred to the capture with the ripple
 foreach phase 0 90 180 270
   let phase_now = $phase_ref + $phase
-  foreach kind zero ripple
-    strcmp kind_cmp $kind zero
-    if $kind_cmp eq 0
-      let amp_now = 0
-    else
-      let amp_now = ripple_amp_cs
-    end
-    alter @vripple[sin] = [ 0 $&amp_now $&ripple_freq_cs 0 0 $&phase_now ]
-    set tag = {$kind}{$phase}
-    .include $ROOT/benches/kw_tran.ctl
-    .include $ROOT/benches/kw_flips.ctl
-    let ibias_ua = 1e6 * abs(@n.xtop.xmon.xbias.xmn1.nsg13_lv_nmos[ids])
-    echo "ibias_{$tag}_ua = $&ibias_ua"
-    wrdata {$tag}.txt v(vco_out)
-    destroy all
-  end
+  alter @vripple[sin] = [ 0 $&ripple_amp_cs $&ripple_freq_cs 0 0 $&phase_now ]
+  set tag = ripple{$phase}
+  .include $ROOT/benches/kw_tran.ctl
+  .include $ROOT/benches/kw_flips.ctl
+  let ibias_ua = 1e6 * abs(@n.xtop.xmon.xbias.xmn1.nsg13_lv_nmos[ids])
+  echo "ibias_{$tag}_ua = $&ibias_ua"
+  wrdata {$tag}.txt v(vco_out)
+  destroy all
 end
+
+* run the source at zero amplitude with a phase set, so whatever it moves f by is the bench's
+* own floor. At zero amplitude the phase moves only the steps: the four phases gave at most two
+* waveforms at each corner, one of them often the quiet run's, so one phase serves.
+let phase_now = $phase_ref + 90
+alter @vripple[sin] = [ 0 0 $&ripple_freq_cs 0 0 $&phase_now ]
+set tag = zero90
+.include $ROOT/benches/kw_tran.ctl
+.include $ROOT/benches/kw_flips.ctl
+let ibias_ua = 1e6 * abs(@n.xtop.xmon.xbias.xmn1.nsg13_lv_nmos[ids])
+echo "ibias_{$tag}_ua = $&ibias_ua"
+wrdata {$tag}.txt v(vco_out)
+destroy all
 
 * run a quiet supply with a 20 mV shift
 * The frequency change of 5 mV is taken as a quarter of it, because the held value scatters by

@@ -6,8 +6,9 @@ decks must leave the held value where a finer control would put it. The chosen c
 one in ``benches/kw_stepctl.spice`` and ``benches/kw_tran.ctl``. A 125 MHz sine, gated on while
 V(RS) is above 20 mV, holds the step near 0.3 ns from the ramp's last part through every flip.
 Copies of the storage nodes, bit lines, word line and row rail onto 10 pF let truncation error
-control see each flip, and a 10 ns largest step serves the rest. The control twice as fine through the flips doubles the
-sine to 250 MHz and keeps the rest.
+control see each flip, and a 10 ns largest step serves the rest, with trapezoidal integration
+(``benches/kw_options.spice``). The control twice as fine through the flips doubles the sine to
+250 MHz and keeps the rest.
 
 The record passes when shift20 and the 50 mV change of f agree within 2 % of themselves
 between the two controls, on chan at tt and sf, and the readings of read's 27 C samples 3 and 6

@@ -163,7 +163,7 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
    * - R25
      - Per-die calibration and four ripple phases raise the CPU count.
      - CI time
-     - f over four periods from the window's second edge, the ring released one cycle before the window, each run's first transient 100 ns into the window, the ripple counted over one ripple period, and the step held short only through the flips (``doc/convergence.rst``). CI still takes longer than its bar (``doc/failures.rst``, "CI time set by the running ring and the bench's own write").
+     - f over two periods from the window's second edge, the ring released one cycle before the window, each run's first transient 70 ns into the window, the ripple counted over one ripple period, and the step held short only through the flips (``doc/convergence.rst``). CI still takes longer than its bar (``doc/failures.rst``, "CI time set by the running ring and the bench's own write" and "CI over its 120 minutes on a slower machine").
      - the CI run's wall time and cost table, recorded in the README
    * - R26
      - The channel's operating point did not converge at slow, and one run started from a wrong state.
@@ -186,8 +186,9 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
      - The bench runs the channel's step control (``benches/kw_tran.ctl``) and the
        controller's 50-cycle settle (``benches/kw_stim.spice`` now follows kw_ctrl's
        BIAS_CYCLES; HOLD - VZ at tt moved 0.001 mV and the run's Newton iterations 0.5 %), checks
-       all 16 flips and prints the bias current, and runs zero-amplitude copies at the same four
-       phases, whose largest change is printed beside the figure as ``floor_mv``.
+       all 16 flips and prints the bias current, and runs a zero-amplitude copy at one phase,
+       whose change is printed beside the figure as ``floor_mv`` (four phases gave at most two
+       waveforms at each corner in the clean-clone CI of aaa3c39).
      - ripple at every corner
    * - R29
      - The ``.noise`` estimate is 3.06 mV rms for one count, mostly kw_ivs's output noise held
@@ -222,8 +223,12 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
      - no room for the model bench; a 2-core machine could not land
      - A 10 ns largest step outside the flips, the frequency over four VCO periods instead of
        eight with the run stopped 8.5 periods into the window, the ring released one clk cycle
-       before the window, and the first run stopped 100 ns into it instead of 200 ns. CI still
-       takes longer than 45 minutes (``ci_time`` in ``signoff/pending``).
+       before the window, and the first run stopped 100 ns into it instead of 200 ns. When CI
+       then ran past 120 minutes on a slower machine: trapezoidal integration with the flips'
+       sine at 250 MHz, two kit buffers for the sixteen data pins, f over two periods with the
+       first run stopped 70 ns and later runs 5 periods into the window, and the ripple floor at
+       one phase (``doc/failures.rst``, "CI over its 120 minutes on a slower
+       machine"). CI still takes longer than 45 minutes (``ci_time`` in ``signoff/pending``).
      - the cost table of the README, from the clean-clone CI run
    * - R33
      - Every channel figure is taken from the held value, which moved with the step control
@@ -231,7 +236,7 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
        one sample lumped eight flips into one step and read 50 mV as 72.5 mV.
      - shift20, read50 and k not converged
      - The step control of ``benches/kw_stepctl.spice``: a sine gated on by V(RS) holds the step
-       near 0.3 ns through the fold and the flips, and copies of the storage nodes, bit lines,
+       short through the fold and the flips (250 MHz with trapezoidal integration), and copies of the storage nodes, bit lines,
        word line and row rail onto 10 pF let truncation error control see each flip. Its
        convergence is recorded in ``doc/convergence.rst``. kw_pkd's stop holds the same value
        for drops of 0.1 to 10 ns (measured in this review), so it was not changed.

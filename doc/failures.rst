@@ -765,3 +765,109 @@ transient, 0 mV, 100 ns into the window, ngspice alone, seven copies side by sid
   it (sample 1 at 50 mV) stops with the pauses and goes through without them (f 142.455 MHz) or
   with only the pause at the window's opening (142.445 MHz). Why a resume stops the run was not
   found; a bench that pauses its transient can void runs that the plain transient finishes.
+
+CI over its 120 minutes on a slower machine
+-------------------------------------------
+
+CI's run of aaa3c39 did not finish within its 120 minutes, and the clean-clone ``.ci/run`` of the
+same commit took 169 minutes on 8 cores, where the same transients had taken 74 minutes for
+fae9128. The machine had slowed, not the benches: the chan deck of tt at 0 mV (written by
+``signoff sim`` for aaa3c39's CI, one transient, ngspice alone) took 202 CPU-s for the same 19053
+Newton iterations that took 88.4 CPU-s before, and one process's CPU time grows by about 1.7
+times when all eight cores are busy (a Python loop took 1.48 s alone and 2.1 to 2.75 s as one of
+eight copies), so eight busy cores do the work of about five.
+
+Where that transient's time goes, by running it to each phase's end (``rusage everything``, 88 %
+of the time in loading the devices):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Newton iterations
+     - CPU, s
+   * - operating point and the bench's write of P, to 25 ns
+     - 1353
+     - 18.3
+   * - bias start, rail switch and reset, to 1.34 us
+     - 2671
+     - 31.2
+   * - the test write's ramp and the flips, to 2.2 us
+     - 4733
+     - 52.9
+   * - the write's end, to 2.96 us
+     - 1366
+     - 8.5
+   * - the ring's first clk cycle, to the window
+     - 1566
+     - 17.5
+   * - 100 ns of window (13.8 VCO periods)
+     - 7364
+     - 73.4
+
+Candidates, on that transient unless said (before: HOLD - VZ 124.865 mV, f 138.279 MHz). The
+trapezoidal runs other than the first row's 0 mV figures had the data pins' two buffers of the
+fourth row, and the other rows did not:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Newton iterations
+     - HOLD - VZ, mV; f, MHz
+     - Kept
+   * - Trapezoidal integration in place of gear, with the flips' sine at 125 MHz
+     - 13911 (-27 %)
+     - 124.884; 138.136
+     - no: on chan at tt the held fraction read 0.984 and 0.979 at 20 and 30 mV against 0.974
+       elsewhere, so HOLD - VZ at 20 mV was 121.186 mV against 120.793 mV with the sine at
+       250 MHz, and shift20 read 2.77 % against 3.09 %
+   * - The same with ngspice's trapezoidal damping, ``xmu=0.4`` and ``xmu=0.3``
+     - 14536; 14464
+     - 124.692; 140.277 and 124.694; 142.669
+     - no: f moves with the damping
+   * - Trapezoidal integration with the sine at 250 MHz (at 0, 20 and 50 mV; gear with 125 MHz
+       took 19147, 19014 and 18507)
+     - 15349, 15335, 14953 (-20 %)
+     - 124.884, 120.793, 114.639; 138.136, 133.864, 127.368 (gear: 124.863, 120.770, 114.611;
+       138.274, 134.089, 127.592)
+     - yes; with the sine at 500 MHz, 20 mV read 120.804 mV and 133.842 MHz
+   * - The sixteen data pins driven by two kit buffers, one for each level of P, since the pins
+       hold still from 30 ns on: 56 of the deck's about 800 MOS devices fewer, each Newton
+       iteration about 7 % cheaper by count (not timed alone)
+     - not counted alone
+     - 124.881; 138.117 (with trapezoidal integration at 125 MHz, against 124.884; 138.136)
+     - yes
+   * - KLU in place of Sparse 1.3
+     - 28481 (+49 %)
+     - 124.865; 138.289
+     - no
+   * - The step probes gated on with the sine, off elsewhere
+     - 18405 (-3.4 %)
+     - 124.862; 138.279
+     - no: small gain
+   * - PSP 103 compiled from the kit's Verilog-A with openvaf-r at its default level (run
+       to 1.34 us, two copies beside two of the kit's)
+     - 4033 (4024)
+     - not read; the same time within 10 %
+     - no
+
+Trapezoidal integration reads f 0.10 to 0.18 % below gear on these transients, while HOLD - VZ
+agrees within 0.03 mV, so the two methods differ in the running ring and not in the capture.
+Its convergence through the flips is recorded in ``doc/convergence.rst``.
+
+Besides these, f is taken over two VCO periods from the window's second rising edge instead of
+four. Over the ripple bench's quiet, 20 mV and zero-amplitude runs at every corner (CI of
+aaa3c39), two periods read f within 0.025 % of four, and eight within 0.02 % of four. Each
+run's first transient stops 70 ns into the window (the fourth edge comes at most 60 ns in at
+the slowest fresh run, 66.9 MHz) and later ones 5 periods of the last f into it, which hold
+four edges after a 20 % fall (the largest fall from one transient to the next in the read
+bench is 15.4 %, fs at -20 C, from the 50 mV run to the 27 C calibration). A later transient
+now runs 7.75 VCO periods instead of 11.25. The ripple bench runs its zero-amplitude floor at
+one phase instead of four: in the CI of aaa3c39 the four zero-amplitude phases gave at most two
+waveforms at each corner, the same as the quiet run's at fast and fs, so three of the four runs
+only repeated another.
+
+Removing 56 devices moves ngspice's draw of mismatch for the devices that follow them, so every
+mismatch sample of read is another die than before this change, and its figures cannot be
+compared sample by sample with earlier runs.

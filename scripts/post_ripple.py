@@ -17,6 +17,8 @@ SPAN_S = 100e-9
 # The limit compares the ripple with the frequency change of this shift
 LIMIT_SHIFT_MV = 5.0
 PHASES = (0, 90, 180, 270)
+# The zero-amplitude run keeps the source at this phase
+FLOOR_PHASE = 90
 CELLS = 16
 # A run whose bias core current strays this far from the quiet run's started from a wrong state.
 # The 20 mV ripple moves it by about 1.6 % at its worst corner.
@@ -24,10 +26,7 @@ BIAS_TOLERANCE = 0.05
 
 
 def run_tags():
-    tags = ["quiet"]
-    for phase in PHASES:
-        tags += [f"zero{phase}", f"ripple{phase}"]
-    return tags + ["shifted"]
+    return ["quiet"] + [f"ripple{phase}" for phase in PHASES] + [f"zero{FLOOR_PHASE}", "shifted"]
 
 
 def frequency(folder, name, threshold, start):
@@ -100,12 +99,12 @@ def main():
     # compare with the quiet run
     quiet, shifted = freqs["quiet"], freqs["shifted"]
     rippled = [freqs[f"ripple{phase}"] for phase in PHASES]
-    zeroed = [freqs[f"zero{phase}"] for phase in PHASES]
+    zeroed = freqs[f"zero{FLOOR_PHASE}"]
     print(f"f_per_5mv_mhz = {per_mv(quiet, shifted, shift_mv) * LIMIT_SHIFT_MV / 1e6:.5f}")
     print(f"ripple_mean_offset_mhz = {(np.mean(rippled) - quiet) / 1e6:.5f}")
-    print(f"zero_mean_offset_mhz = {(np.mean(zeroed) - quiet) / 1e6:.5f}")
+    print(f"zero_offset_mhz = {(zeroed - quiet) / 1e6:.5f}")
     equiv = ripple_equivalent_mv(quiet, rippled, shifted, shift_mv)
-    floor = ripple_equivalent_mv(quiet, zeroed, shifted, shift_mv)
+    floor = ripple_equivalent_mv(quiet, [zeroed], shifted, shift_mv)
     print(f"equiv_mv = {equiv:.4f}")
     print(f"floor_mv = {floor:.4f}")
     if floor >= equiv:

@@ -97,12 +97,11 @@ def write_ripple_run(folder, rippled, zeroed, log=None):
     write_ring(folder / "shifted.txt", 98e6)
     for phase, freq in zip(post_ripple.PHASES, rippled):
         write_ring(folder / f"ripple{phase}.txt", freq)
-    for phase, freq in zip(post_ripple.PHASES, zeroed):
-        write_ring(folder / f"zero{phase}.txt", freq)
+    write_ring(folder / f"zero{post_ripple.FLOOR_PHASE}.txt", zeroed)
 
 
 RIPPLED = (100.05e6, 100.0e6, 99.9e6, 100.0e6)
-ZEROED = (100.0e6, 100.02e6, 99.97e6, 100.0e6)
+ZEROED = 99.97e6
 
 
 def test_ripple_equivalent_picks_the_worst_phase_in_either_order():
@@ -128,7 +127,7 @@ def test_ripple_post_prints_the_figure_and_its_floor(tmp_path):
 
 
 def test_ripple_post_prints_a_floor_above_the_figure(tmp_path):
-    write_ripple_run(tmp_path, ZEROED, RIPPLED)
+    write_ripple_run(tmp_path, (100.0e6, 100.02e6, 99.97e6, 100.0e6), 99.9e6)
     result = run_post("post_ripple.py", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = kwmeas.parse_figures(result.stdout)
@@ -137,7 +136,7 @@ def test_ripple_post_prints_a_floor_above_the_figure(tmp_path):
     assert "not told from numerics" in result.stdout
 
 
-@pytest.mark.parametrize("tag", ["quiet", "zero180", "ripple90", "shifted"])
+@pytest.mark.parametrize("tag", ["quiet", "zero90", "ripple90", "shifted"])
 def test_ripple_post_with_a_cell_not_flipped_gives_no_figure(tmp_path, tag):
     write_ripple_run(tmp_path, RIPPLED, ZEROED, log=ripple_log(flips={tag: 15}))
     result = run_post("post_ripple.py", tmp_path)
@@ -172,7 +171,7 @@ def test_ripple_post_with_no_log_fails(tmp_path):
     assert run_post("post_ripple.py", tmp_path).returncode != 0
 
 
-@pytest.mark.parametrize("name", ["quiet.txt", "zero270.txt", "ripple0.txt", "shifted.txt"])
+@pytest.mark.parametrize("name", ["quiet.txt", "zero90.txt", "ripple0.txt", "shifted.txt"])
 def test_ripple_post_with_a_missing_run_fails(tmp_path, name):
     write_ripple_run(tmp_path, RIPPLED, ZEROED)
     (tmp_path / name).unlink()
@@ -181,7 +180,7 @@ def test_ripple_post_with_a_missing_run_fails(tmp_path, name):
 
 def test_ripple_post_with_a_garbled_table_fails(tmp_path):
     write_ripple_run(tmp_path, RIPPLED, ZEROED)
-    (tmp_path / "zero0.txt").write_text("time value\nnot numbers\n")
+    (tmp_path / "zero90.txt").write_text("time value\nnot numbers\n")
     assert run_post("post_ripple.py", tmp_path).returncode != 0
 
 

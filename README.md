@@ -240,27 +240,29 @@ python3 scripts/cost_table.py build/signoff/kalagewatch/spec chan read ripple ca
 The benches are plain ngspice decks in `benches/`, run by `signoff` at the five corners of
 `signoff/kalagewatch.limits.toml`. The channel decks share `benches/kw_chan_top.spice` and
 `benches/kw_stim.spice`, which holds kw_ctrl's sequence in clk cycles and drives every pin
-through kit buffers, and these control files: `kw_drawn.ctl` reads the stressed pull-ups' drawn
+through kit buffers (the sixteen data pins, which hold still after 30 ns, through one buffer for
+each level of P), and these control files: `kw_drawn.ctl` reads the stressed pull-ups' drawn
 `delvto`, `kw_age.ctl` sets it to the drawn value plus the shift, `kw_measure.ctl` runs one
 measurement, `kw_tran.ctl` its transient and `kw_flips.ctl` the flip check. Each run first
 writes P with a normal write, checks that the test write flipped all 16 cells, prints V(RS), VIV
 and HOLD at the capture, the held fraction and the bias current, and takes f as the mean over
-four VCO periods from the window's second rising edge. `scripts/kwmeas.py` holds the
+two VCO periods from the window's second rising edge. `scripts/kwmeas.py` holds the
 measurement code and `tests/` its tests.
 
 Every channel deck, the calibration and the whole-circuit bench use one step control
 (`benches/kw_stepctl.spice`, `doc/convergence.rst`). The top of the row current is the fold of
 the first cell's flip, so the peak taken depends on how the simulator steps through it. A sine
-on a node of its own, gated on by an envelope of V(RS), holds the step near 0.3 ns from the
-ramp's last part through every flip, and copies of the storage nodes, bit lines, word line and
+on a node of its own, gated on by an envelope of V(RS), holds the step short (a 250 MHz sine)
+from the ramp's last part through every flip, and copies of the storage nodes, bit lines, word line and
 row rail onto 10 pF let truncation error control see each flip. A 10 ns largest step serves the
-rest of the run. Neither part loads a node of the circuit.
+rest of the run, with trapezoidal integration (`benches/kw_options.spice`). Neither part loads a
+node of the circuit.
 
 | Bench | What it runs | Rows |
 |---|---|---|
 | chan | shifts 0 to 100 mV in 10 mV steps | shift20, monotonic |
 | read | the die's calibration at 27 C and 1.20 V, then 0 and 50 mV (and 5 mV at 27 C) at the run's supply and temperature; 8 mismatch samples at tt | read50, read50_corners, read5 |
-| ripple | 20 mV, 10 MHz on VDDM at four phases referred to the cells' flip and the same four at zero amplitude (the bench's floor), f counted over exactly one ripple period, against a quarter of a 20 mV shift's change | ripple |
+| ripple | 20 mV, 10 MHz on VDDM at four phases referred to the cells' flip and one at zero amplitude (the bench's floor), f counted over exactly one ripple period, against a quarter of a 20 mV shift's change | ripple |
 | hdr | normal write of ~P into all 16 cells with test low | header_drop |
 | power | one measurement by phases, averaged over the product's sequence with a 2000-cycle window | measure_current |
 | leak | the gated state after a measurement, per block from a transient | gated_leakage |
