@@ -17,69 +17,67 @@ agree within 1 mV.
 Whole benches
 -------------
 
-At the chosen control, chan at tt and sf and read at tt, 27 C, samples 3 and 6 are the runs of
-the clean-clone CI of 128e4e2. With the sine at 250 MHz, chan ran through ``signoff sim`` on the
-benches of 128e4e2 with that one change, and the read decks of tt, 27 C, samples 3 and 6 were
-written by ``signoff sim`` with it and run with ngspice alone (extracted kw_ivs and kw_pkd in
-all). The
-readings use ``scripts/post_read.py``'s formula with the committed k = 0.685137; where signoff
-voided a run, its figures are read from the run's log, where the bench's own rerun of the
-transient went through.
+Both controls ran on the benches of 6f91e25 (trapezoidal integration, f over two VCO periods,
+extracted kw_ivs and kw_pkd). At the chosen control, chan at tt and sf ran through ``signoff
+sim``; with the sine at 500 MHz, the same decks ran with ngspice alone at 0, 20, 50 and 100 mV.
+The read decks of tt, 27 C, samples 3 and 6 were written by ``signoff sim`` and run with ngspice
+alone at both controls, and read with ``scripts/post_read.py`` and the committed k = 0.685533.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Chosen control (125 MHz)
-     - Twice as fine (250 MHz)
+     - Chosen control (250 MHz)
+     - Twice as fine (500 MHz)
      - Difference, % of itself
    * - chan tt: shift20, %
-     - 3.030
-     - 3.034
-     - 0.13
+     - 3.119
+     - 3.106
+     - 0.41
    * - chan tt: 50 mV change of f, %
-     - 7.726
-     - 7.724
-     - 0.03
+     - 7.796
+     - 7.815
+     - 0.24
    * - chan sf: shift20, %
-     - 3.255
-     - 3.253
-     - 0.06
+     - 3.221
+     - 3.169
+     - 1.63
    * - chan sf: 50 mV change of f, %
-     - 8.164
-     - 8.188
-     - 0.29
-   * - chan sf: 100 mV change of f, %
-     - 16.497
-     - 16.496
-     - 0.01
+     - 8.198
+     - 8.216
+     - 0.22
    * - read tt 27 C sample 3: 50 mV read as, mV
-     - 49.426
-     - 49.567
-     - 0.14 mV apart
+     - 50.871
+     - 50.949
+     - 0.08 mV apart
    * - read tt 27 C sample 6: 50 mV read as, mV
-     - 50.096
-     - 50.145
-     - 0.05 mV apart
+     - 51.866
+     - 51.935
+     - 0.07 mV apart
 
-The record passes. Over every shift of chan at tt and sf, f differs by 0.04 % at most between the
-controls. The chosen control stopped in two of these runs, as in the clean-clone CI of e717465,
-whose steps through the flips are the same: chan at tt at the flips of its 60 mV run (2.031 us)
-and sample 3's calibration step (2.074 us). In both the bench's rerun of the transient went
-through and the figures above use it, but signoff voids the runs. The control twice as fine
-stopped in none of its runs. The stops stay open as ``flip_stops`` in ``signoff/pending``.
+The record passes. Over the runs that both controls made, f differs by 0.06 % at most and
+HOLD - VZ by 0.011 mV at most. The 5 mV readings of samples 3 and 6 moved by
+0.20 and 0.10 mV. The chosen control stopped once in these runs, chan at sf at the flips of its
+40 mV run (2.071 us), which signoff voids; the control twice as fine stopped in none. The
+stops stay open as ``flip_stops`` in ``signoff/pending``.
 
-The same record on the benches of d268b86 (the ring released two clk cycles before the window,
-f from the window's second edge over 8.5 periods, the first run 150 ns into the window) passed
-too: shift20 3.033 and 3.030 % at tt, 3.254 and 3.254 % at sf, the 50 mV change 7.734 and
-7.723 % at tt, 8.169 and 8.182 % at sf, and samples 3 and 6 read 49.346 and 49.483 mV, 50.278
-and 50.157 mV (chosen and twice as fine; chosen from the clean-clone CI of e717465).
+With trapezoidal integration and the sine at 125 MHz the record failed: chan at tt held 0.984 of
+VIV's top at 20 mV and 0.979 at 30 mV against 0.974 at the other shifts, and read shift20 as
+2.77 % against 3.09 % at 250 MHz (``doc/failures.rst``, "CI over its 120 minutes on a slower
+machine").
 
 Controls tried before
 ---------------------
 
 ``doc/failures.rst`` ("Held value set by the time step") lists the single transients behind the
-choice. Three whole-bench attempts came before the chosen control:
+choice. Whole-bench attempts before the chosen control:
+
+- Gear integration with the sine at 125 MHz, the control of the benches before 6f91e25,
+  converged: shift20 3.030 and 3.034 % at tt, 3.255 and 3.253 % at sf, the 50 mV change 7.726
+  and 7.724 % at tt, 8.164 and 8.188 % at sf, and samples 3 and 6 of that time (other dies than
+  now) read 49.426 and 49.567 mV, 50.096 and 50.145 mV (125 and 250 MHz; clean-clone CI of
+  128e4e2 and ``signoff sim``). It was left for cost: a channel transient took 20 % more Newton
+  iterations than trapezoidal integration at 250 MHz.
 
 - A 250 MHz sine gated on above 10 mV of V(RS), alone with ngspice's default chgtol,
   converged (chan at tt: shift20 3.050 and 3.020 %, the 50 mV change 7.741 and 7.724 % at 250

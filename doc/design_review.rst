@@ -96,7 +96,7 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
    * - R12
      - top wrote P back before reading, so a test write that did not flip passed.
      - function_corners can pass falsely
-     - The row is read back expecting ~P right after the measurement, then P is written back and read.
+     - The row is read back expecting ~P right after the measurement.
      - top at every corner
    * - R13
      - win_cycles changed mid-window, a start edge caught by part of the logic, and a time-out's count leaking into the next reading gave wrong counts or a hung block.
@@ -226,8 +226,9 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
        before the window, and the first run stopped 100 ns into it instead of 200 ns. When CI
        then ran past 120 minutes on a slower machine: trapezoidal integration with the flips'
        sine at 250 MHz, two kit buffers for the sixteen data pins, f over two periods with the
-       first run stopped 70 ns and later runs 5 periods into the window, and the ripple floor at
-       one phase (``doc/failures.rst``, "CI over its 120 minutes on a slower
+       first run stopped 70 ns and later runs 5 periods into the window, the ripple floor at
+       one phase, top without its write and read of P after the measurement, and cal's row
+       before the loop benches' (``doc/failures.rst``, "CI over its 120 minutes on a slower
        machine"). CI still takes longer than 45 minutes (``ci_time`` in ``signoff/pending``).
      - the cost table of the README, from the clean-clone CI run
    * - R33
@@ -263,7 +264,7 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
      - blocks read50 in the product
      - The sequencer drops test after the peak has settled and before the window opens,
        with en kept high. The array must not be accessed while test is high.
-     - tb/kw_ctrl_tb.sv checks that test is low during the window; top restores the pattern
+     - tb/kw_ctrl_tb.sv checks that test is low during the window; top reads the row back only
        after done
    * - C4
      - The fresh count is valid only for the pattern it was taken with; a fresh count taken

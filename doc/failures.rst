@@ -868,6 +868,19 @@ one phase instead of four: in the CI of aaa3c39 the four zero-amplitude phases g
 waveforms at each corner, the same as the quiet run's at fast and fs, so three of the four runs
 only repeated another.
 
+The whole-circuit bench sets the end of CI, because signoff starts its runs after the channel
+benches and each runs two transients in turn. In the clean-clone CI of 6f91e25 everything else
+had ended by 5930 s, while top at fs ran from 5119 to 7090 s and cal, whose row came last, from
+5894 to 6990 s. top's transient at tt (fresh, with trapezoidal integration and the 250 MHz sine,
+ngspice alone, ``rusage everything``) took 71319 Newton iterations and 768 CPU-s, only 17951 of
+them to 2.99 us; most of the rest is the ring's 16-cycle window, the shortest that kw_ctrl allows.
+The logic's write and read of P after done are dropped: the same write and read before the
+measurement check the row's normal access, and the read of ~P after done still checks that the
+test write flipped every cell (R12). Without them the transient took 66886 Newton iterations and
+755 CPU-s (-6 %), with the same counts. cal_fresh's row now comes before the loop benches' rows,
+so that cal starts about 400 s earlier, and ``.ci/run`` runs ``make -j3 test``, so that the
+sign-off starts beside the unit tests. None of these three was measured in a whole CI.
+
 Removing 56 devices moves ngspice's draw of mismatch for the devices that follow them, so every
 mismatch sample of read is another die than before this change, and its figures cannot be
 compared sample by sample with earlier runs.

@@ -68,10 +68,8 @@ module kw_top_logic (
       $display("kw_top_logic: error flag");
     end
 
-    // Read the complement that the test write left, then restore the held pattern
+    // Read the complement that the test write left
     #20 memctl.read_row(~memctl.PATTERN, "flipped");
-    memctl.write_row(memctl.PATTERN);
-    memctl.read_row(memctl.PATTERN, "after");
     errors += memctl.read_errors;
 
     $display("kw_top_logic: count = %0d", count);

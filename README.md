@@ -30,105 +30,97 @@ array supply, and a shift is read as `-(delta / fresh) / (k x S_V x r(VDDA))`; t
 
 Every figure below is from a simulation with kw_ivs and kw_pkd as extracted from their layouts
 and the other blocks as schematics with estimated wire loads. The last column names the run.
-"CI of 128e4e2" is the sign-off run inside the clean-clone `.ci/run` of 128e4e2 (empty HOME,
-CI=true, 8 cores), which exited 0 in 92 minutes: kalagewatch SIGNOFF OPEN (15 of 22 spec items
+"CI of 6f91e25" is the sign-off run inside the clean-clone `.ci/run` of 6f91e25 (empty HOME,
+CI=true, 8 cores), which exited 0 in 122 minutes: kalagewatch SIGNOFF OPEN (16 of 22 spec items
 passed, every failure on the pending list, both planted faults caught), kw_ivs and kw_pkd SIGNOFF
-PASS. The clean-clone `.ci/run` of fae9128, whose benches differ from 128e4e2's only in
-comments, gave the same figures and stopped in the same nine transients (exit 0 in 74 minutes,
-kalagewatch SIGNOFF OPEN with 15 of 22 spec items, kw_ivs and kw_pkd SIGNOFF PASS). Rows marked
-open are in `signoff/pending` with their reason. The transients carry no device noise, so read50,
+PASS. The commit after it drops the whole-circuit bench's write and read of P after the
+measurement and reorders the runs, which changes no figure below but the run time. Rows marked open are in
+`signoff/pending` with their reason. The transients carry no device noise, so read50,
 read50_corners and read5 give a reading's error without its noise, which is estimated from
-`.noise` under "Records outside CI". Where signoff voided a run
-because a transient stopped at a cell's flip, the figure given is read from that run's log,
-where the bench's own rerun of the transient went through, and it is marked so.
+`.noise` under "Records outside CI". Where signoff voided a run because a transient stopped at a
+cell's flip, the figure given is read from that run's log, where the bench's own rerun of the
+transient went through, and it is marked so. The mismatch samples of 6f91e25 are other dies than
+those of earlier runs (`doc/failures.rst`, "CI over its 120 minutes on a slower machine").
 
 | Row | Limit | Result | Corners | Status | Run |
 |---|---|---|---|---|---|
-| shift20 | >= 1 % | 4.22 slow, 3.25 sf; from the logs of voided runs 3.03 tt, 2.78 fast, 3.09 fs | all | open (voided at tt, fast, fs) | CI of 128e4e2 |
-| monotonic | >= 0 % | smallest 10 mV step 2.08 slow, 1.61 sf; from the logs 1.51 tt, 0.83 fast, 1.54 fs over the steps with both ends (fast 40 mV and fs 90 mV have no figure) | all | open (voided at tt, fast, fs) | CI of 128e4e2 |
-| read50 | <= 15 mV | 0.03 to 3.29 mV in the 19 runs measured (worst -20 C sample 2); 0.08 to 2.28 mV from the logs of the five voided runs; noiseless transients | tt, 8 samples, -20/27/85 C | open (5 of 24 runs voided) | CI of 128e4e2 |
-| read50_corners | <= 15 mV | 0.25 to 5.02 mV in the 11 runs measured (worst slow -20 C); sf 27 C reads 46.51 mV from its log | slow, fast, sf, fs at -20/27/85 C | open (sf 27 C voided) | CI of 128e4e2 |
-| read5 (stretch) | <= 2 mV | 0.02 to 0.19 mV in the five samples measured; 0.03 to 0.15 mV from the logs of samples 3, 4 and 5; noiseless transients, while the reading noise of a 5 mV reading, 4.4 mV rms (make noise on c00b5d0), exceeds the 2 mV | tt 27 C, 8 samples | printed | CI of 128e4e2 |
-| ripple | < 5 mV | missed: 6.46 tt, 6.28 slow, 5.66 fast, 6.65 sf, 5.88 fs against a quarter of a 20 mV run's change, f counted over exactly one ripple period; the bench's own floor (the same four phases at zero amplitude) 0.04, 0.01, 0.00, 0.00, 0.00 mV | all | open | CI of 128e4e2 |
-| header_drop | <= 10 mV | 1.02 mV | slow, 85 C | met | CI of 128e4e2 |
-| measure_current | <= 400 uA | 214.2 uA over the product's sequence (logic not counted) | tt | met | CI of 128e4e2 |
-| gated_leakage | <= 50 nA | 22.2 nA | fast, 85 C | met | CI of 128e4e2 |
-| function_typical | >= 0.05 %/mV | 0.136 %/mV (fresh 44, aged 41 in a 16-cycle window) | tt | met | CI of 128e4e2 |
-| function_corners | 0 failures | 0 at every corner (fresh 21 to 65, delta -2 to -5; P, ~P and P read back) | all | met | CI of 128e4e2 |
-| peak_loop_stability | >= 45 deg | 59.8 tt, 64.4 slow, 51.4 fast, 61.2 sf, 54.2 fs | all | met | CI of 128e4e2 |
-| ivs_loop_stability (own) | >= 45 deg | 77.3 to 77.9 (worst fast), kw_ivs extracted, 0 to 550 uA | all | met | CI of 128e4e2 |
-| vco_loop_stability (own) | >= 45 deg | 49.8 tt, 48.0 slow, 54.7 fast, 48.4 sf, 52.2 fs, HOLD - VZ 0 to 200 mV | all | met | CI of 128e4e2 |
-| bias_startup | >= 1 uA | 1.25 to 2.75 uA (worst slow) | all | met | CI of 128e4e2 |
-| pkd_droop (own) | <= 1 mV | 0.28 fast, 0.09 fs | fast, fs at 85 C | met | CI of 128e4e2 |
-| cal_fresh (own) | <= 2 % | k = 0.685137 and the supply correction (1.151 at 1.08 V, 0.901 at 1.32 V) from `make calibrate` (committed in 128e4e2); the CI's cal run moves k by 0.0 % | tt | met | CI of 128e4e2 |
-| logic_reset | 0 unknown | 0 | - | met | CI of 128e4e2 |
-| flow_setup / flow_hold / flow_violations | >= 0 / >= 0 / 0 | 0.438 ns / 0.120 ns / 0 | slow and fast libraries | met | CI of 128e4e2 |
-| kw_ivs (kw_ivs.toml) | DRC, LVS, 1.70 <= G <= 1.78 | 0 errors, match, G 1.732 to 1.745 (extracted) | tt, slow, fast | met | CI of 128e4e2 |
-| kw_pkd (kw_pkd.toml) | DRC, LVS, capture within 3 % | 0 errors, match, 0.90 to 1.10 % (extracted) | tt, slow, fast | met | CI of 128e4e2 |
+| shift20 | >= 1 % | 3.12 tt, 4.10 slow, 2.73 fast, 3.09 fs; 3.22 sf from the log of its voided run | all | open (voided at sf) | CI of 6f91e25 |
+| monotonic | >= 0 % | smallest 10 mV step 1.51 tt, 1.98 slow, 1.34 fast, 1.51 fs; 1.57 sf from its log | all | open (voided at sf) | CI of 6f91e25 |
+| read50 | <= 15 mV | 0.42 to 3.48 mV in the 19 runs measured (worst -20 C sample 8); 1.17 mV from the log of 27 C sample 1; sample 4 at every temperature and sample 1 at 85 C have no figure (their fresh run stops in the bench's rerun too); noiseless transients | tt, 8 samples, -20/27/85 C | open (5 of 24 runs voided) | CI of 6f91e25 |
+| read50_corners | <= 15 mV | 1.00 to 4.63 mV in all 12 runs (worst slow -20 C) | slow, fast, sf, fs at -20/27/85 C | met | CI of 6f91e25 |
+| read5 (stretch) | <= 2 mV | 0.15 to 0.36 mV in the six samples measured; 0.02 mV from sample 1's log, none for sample 4; noiseless transients, while the reading noise of a 5 mV reading, 4.4 mV rms (make noise on c00b5d0), exceeds the 2 mV | tt 27 C, 8 samples | printed | CI of 6f91e25 |
+| ripple | < 5 mV | missed: 6.46 tt, 6.49 slow, 5.40 fast, 6.43 sf, 5.83 fs against a quarter of a 20 mV run's change, f counted over exactly one ripple period; the bench's own floor (one phase at zero amplitude) 0.00, 0.08, 0.00, 0.41, 0.00 mV | all | open | CI of 6f91e25 |
+| header_drop | <= 10 mV | 1.02 mV | slow, 85 C | met | CI of 6f91e25 |
+| measure_current | <= 400 uA | 214.5 uA over the product's sequence (logic not counted) | tt | met | CI of 6f91e25 |
+| gated_leakage | <= 50 nA | 22.2 nA | fast, 85 C | met | CI of 6f91e25 |
+| function_typical | >= 0.05 %/mV | 0.136 %/mV (fresh 44, aged 41 in a 16-cycle window) | tt | met | CI of 6f91e25 |
+| function_corners | 0 failures | 0 at every corner (fresh 21 to 65, delta -2 to -5; P read back before the measurement and ~P after it) | all | met | CI of 6f91e25 |
+| peak_loop_stability | >= 45 deg | 59.8 tt, 64.4 slow, 51.4 fast, 61.2 sf, 54.2 fs | all | met | CI of 6f91e25 |
+| ivs_loop_stability (own) | >= 45 deg | 77.3 to 77.9 (worst fast), kw_ivs extracted, 0 to 550 uA | all | met | CI of 6f91e25 |
+| vco_loop_stability (own) | >= 45 deg | 49.8 tt, 48.0 slow, 54.7 fast, 48.4 sf, 52.2 fs, HOLD - VZ 0 to 200 mV | all | met | CI of 6f91e25 |
+| bias_startup | >= 1 uA | 1.25 to 2.75 uA (worst slow) | all | met | CI of 6f91e25 |
+| pkd_droop (own) | <= 1 mV | 0.28 fast, 0.09 fs | fast, fs at 85 C | met | CI of 6f91e25 |
+| cal_fresh (own) | <= 2 % | k = 0.685533 and the supply correction (1.144 at 1.08 V, 0.890 at 1.32 V) from `make calibrate` (committed in 6f91e25); the CI's cal run moves k by 0.0 % | tt | met | CI of 6f91e25 |
+| logic_reset | 0 unknown | 0 | - | met | CI of 6f91e25 |
+| flow_setup / flow_hold / flow_violations | >= 0 / >= 0 / 0 | 0.438 ns / 0.120 ns / 0 | slow and fast libraries | met | CI of 6f91e25 |
+| kw_ivs (kw_ivs.toml) | DRC, LVS, 1.70 <= G <= 1.78 | 0 errors, match, G 1.732 to 1.745 (extracted) | tt, slow, fast | met | CI of 6f91e25 |
+| kw_pkd (kw_pkd.toml) | DRC, LVS, capture within 3 % | 0 errors, match, 0.90 to 1.10 % (extracted) | tt, slow, fast | met | CI of 6f91e25 |
 | model_agreement, logic_bench | | not built | | open | |
 
-The channel reads the row at every corner: over 0 to 100 mV the counted frequency falls 15.6 %
-at tt and 16.5 % at sf (13.8 % fast to 21.3 % slow), monotonic in every 10 mV step that has a
-figure. The capture's figures are converged: shift20 and the 50 mV change of f move by at most
-0.29 % of themselves when the step control through the flips is made twice as fine, and two
-mismatch samples' readings by 0.14 mV (`doc/convergence.rst`). What stays open is mostly
-numerical. At the onset of a cell's flip a Newton attempt can wander off; ngspice evaluates the
-kit's OSDI models at the last iterate, so every smaller retry starts from it until the solution
-holds NaN, ngspice stops with 'timestep too small', and signoff voids the run, although the
-bench's own rerun of that transient goes through where a figure is given above. Nine channel
-transients of the CI run stopped this way (chan at tt 60 mV, fast 40 mV, fs 90 mV; read at tt
-27 C samples 3, 4 and 5, -20 and 85 C sample 5, and sf 27 C), the same as in the clean-clone
-CI of e717465, whose steps up to the flips are the same: which transients stop is fixed by the
-inputs, and every change tried so far (the iteration limit, the solver's pivoting, a Newton
-guard on the row's nodes, a preset of the cells in place of the bench's write of P, the sine
-through the flips at 250 MHz, probes of 1 nF and 10 nF on the storage nodes) only moved the
-stops to other transients (`doc/failures.rst`, "Stops at the
-cells' flip under the step control"). The ripple through kw_bias, the CI's time and the model
-and logic bench still to be built are the other open items. The whole circuit's fresh count at
-tt (44 in 16 cycles) agrees with chan's f(0) (138.3 MHz, 44.2 counts) within the count's
-quantisation.
+The channel reads the row at every corner: over 0 to 100 mV the counted frequency falls 15.7 %
+at tt and 16.4 % at sf (13.8 % fast to 21.3 % slow), monotonic in every 10 mV step. The
+capture's figures are converged: shift20 and the 50 mV change of f move by at most 1.6 % of
+themselves when the step control through the flips is made twice as fine, and two mismatch
+samples' readings by 0.08 mV (`doc/convergence.rst`). What stays open is mostly numerical. At
+the onset of a cell's flip a Newton attempt can wander off; ngspice evaluates the kit's OSDI
+models at the last iterate, so every smaller retry starts from it until the solution holds NaN,
+ngspice stops with 'timestep too small', and signoff voids the run, although the bench's own
+rerun of that transient goes through where a figure is given above. Six of the CI's 41 chan and
+read runs stopped this way (chan at sf 40 mV; read at tt, sample 4's fresh transient at 27 C in
+all three of its runs, sample 1's fresh transient at 85 C and its 5 mV transient at 27 C), and
+every change tried so far only moved the stops to other transients (`doc/failures.rst`, "Stops
+at the cells' flip under the step control"). The ripple through kw_bias, the CI's time and the
+model and logic bench still to be built are the other open items. The whole circuit's fresh
+count at tt (44 in 16 cycles) agrees with chan's f(0) (138.2 MHz, 44.2 counts) within the
+count's quantisation.
 
 ### Cost of CI
 
-The clean-clone `.ci/run` of fae9128 took 74 minutes on 8 cores, the sign-off's spec group
-4316 s of it, against the 30-minute aim and a 45-minute bar, so `ci_time` stays open. Its channel
-benches, from their run folders (`python3 scripts/cost_table.py
-build/signoff/kalagewatch/spec chan read ripple cal top` after the run; run time is each run's
-wall time with one thread, eight runs sharing the cores), beside the clean-clone CI of 128e4e2,
-whose benches do the same work (92 minutes, spec group 5401 s):
+The clean-clone `.ci/run` of 6f91e25 took 122 minutes on 8 cores, the sign-off's spec group
+7093 s of it, against the 30-minute aim, a 45-minute bar and CI's limit of 120 minutes, so
+`ci_time` stays open. The machine is slower than for the CIs before aaa3c39: the same channel
+transient takes 202 CPU-s where it took 88, and eight busy cores do the work of about five.
+Run times from the run folders (`python3 scripts/cost_table.py build/signoff/kalagewatch/spec
+chan read ripple cal top` after the run; each run's wall time with one thread, eight runs sharing
+the cores), beside the clean-clone CI of aaa3c39 on the same machine (169 minutes, spec group
+9893 s):
 
-| Bench | Runs | Transients | Simulated, us | Run time, s (128e4e2) | Longest run, s (128e4e2) |
+| Bench | Runs | Transients | Simulated, us | Run time, s (aaa3c39) | Longest run, s (aaa3c39) |
 |---|---|---|---|---|---|
-| chan | 5 | 58 | 179.2 | 4989 (5410) | 1146 (1215) |
-| read | 36 | 154 | 473.4 | 15962 (19388) | 642 (742) |
-| ripple | 5 | 50 | 155.0 | 4541 (6054) | 1111 (1472) |
-| cal | 1 | 7 | 21.4 | 581 (771) | 581 (771) |
-| top | 5 | 10 | 40.0 | 4208 (5748) | 1039 (1412) |
+| chan | 5 | 56 | 170.0 | 7587 (10873) | 1595 (2467) |
+| read | 36 | 153 | 466.5 | 24917 (34960) | 1006 (1398) |
+| ripple | 5 | 35 | 108.5 | 6348 (11232) | 1472 (2758) |
+| cal | 1 | 7 | 21.2 | 1095 (1342) | 1095 (1342) |
+| top | 5 | 10 | 40.0 | 8726 (10222) | 2198 (2526) |
 
-The same work took 8 to 27 % less time in the run of fae9128, and the clean-clone `.ci/run` of
-35d6b43 (README and pending changed only) took 67 minutes (spec group 3929 s): the machine's speed
-moves these times by that much from one run to the next. Nor are the times of 128e4e2 comparable
-with the clean-clone CI of e717465 (85 minutes; chan 5835, read 17356, ripple 7240, cal 625, top
-4487 s): top, whose work changed only by 20 ns less of running ring a transient, took 28 % longer
-in the run of 128e4e2. The change is measured on decks run side by side with their predecessors,
-ngspice alone: the read deck of tt, 27 C, nominal (four transients) took 467 CPU-s on the benches
-of e717465 and 399 CPU-s on those of 128e4e2 (-15 %), and the ripple deck of tt (ten transients)
-1693 and 1144 CPU-s (-32 %). One channel transient at tt costs about 17700 Newton iterations on
-the benches of e717465, 83 % of it in device evaluation, and 43 % of its CPU time is the 14
-periods of running ring; on 128e4e2 the ring runs 11 periods a transient (`doc/failures.rst`, "CI
-time set by the running ring and the bench's own write", has the profile and every candidate
-tried). Two later candidates were not kept: a short forced step in the ring, or a looser reltol,
-moves f by 0.04 to 0.8 %; and ending each transient at the window's sixth VCO edge, by pausing it
-at each crossing (-28 % on a first transient), stopped runs right after a resume. signoff starts
-the runs in the order of the specification's rows, so top's and cal's long runs start last: the
-last 14 minutes of the run of 128e4e2 held only top's aged runs and cal. The CI's notes say that
-an operating point of chan and one of ripple were reached only through ngspice's transient
-fallback; every chan, read and ripple transient checks that the test write flipped all 16 cells
-and prints the bias current it ran with. The clean-clone `.ci/run` of aaa3c39 (documents changed
-only; empty HOME, CI=true, 8 cores) exited 0 in 169 minutes (spec group 9893 s); its sign-off
-table gave the README's figures, and the same nine runs stopped at a cell's flip. Its benches ran
-the same transients as those of fae9128 at 2.2 to 2.5 times the run time (chan 10873, read 34960,
-ripple 11232, cal 1342, top 10222 s); the cause of that slowdown was not looked into.
+The benches of 6f91e25 integrate with the trapezoidal rule and hold the step through the flips
+with a 250 MHz sine (20 % fewer Newton iterations a channel transient than gear with 125 MHz),
+drive the sixteen data pins through two kit buffers (56 of about 800 MOS devices fewer), take f
+over two VCO periods (a later transient runs 7.75 periods of ring instead of 11.25, and a run's
+first transient stops 70 ns into the window instead of 100), and run the ripple bench's floor at
+one phase (seven transients a corner instead of ten). `doc/failures.rst`, "CI over its 120
+minutes on a slower machine", has the profile of a transient by phase and every candidate tried.
+signoff starts the runs in the order of the specification's rows, so top's runs, two transients
+each, and cal start last and set the run's end: in the run of 6f91e25 everything else had ended
+by 5930 s, while top at fs ran from 5119 to 7090 s and cal from 5894 to 6990 s. The commit after
+6f91e25 drops the whole-circuit bench's write and read of P after the measurement (66886
+Newton iterations a transient at tt instead of 71319), puts the calibration's row before the
+loop benches' rows, so that cal starts before them, and lets `.ci/run` start the sign-off beside
+the unit tests (`make -j3 test`). No whole CI ran on it; top ran at tt alone (fresh 44, aged 41,
+0 errors). Every chan, read and
+ripple transient checks that the test write flipped all 16 cells and prints the bias current it
+ran with; the CI's notes say that an operating point of chan, one of read and one of ripple were
+reached only through ngspice's transient fallback.
 
 ### Records outside CI
 
@@ -161,23 +153,21 @@ Each from its own make target, outside the sign-off configuration:
 
 ## Levels
 
-The whole channel at 0 mV of aging (chan, CI of 128e4e2, extracted kw_ivs and kw_pkd; tt, fast
-and fs from the logs of runs voided at one other shift):
+The whole channel at 0 mV of aging (chan, CI of 6f91e25, extracted kw_ivs and kw_pkd; sf from
+the log of its run, voided at 40 mV):
 
 | Quantity | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|
 | V(RS) at the top, mV | 72.2 | 38.8 | 116.4 | 50.7 | 96.1 |
-| VIV - VZ at the top, mV | 128.2 | 68.2 | 198.7 | 87.8 | 169.0 |
-| HOLD - VZ, mV | 124.9 | 65.6 | 192.1 | 84.8 | 164.9 |
+| VIV - VZ at the top, mV | 128.2 | 68.2 | 198.7 | 87.8 | 169.1 |
+| HOLD - VZ, mV | 124.9 | 65.6 | 192.1 | 84.8 | 165.0 |
 | held fraction (HOLD - VZ)/(VIV - VZ) | 0.974 | 0.962 | 0.967 | 0.966 | 0.976 |
-| its spread over 0 to 100 mV, % | 0.17 | 0.47 | 1.75 | 0.38 | 0.14 |
-| HOLD's relative change over V(RS)'s at 50 mV | 0.99 | 1.00 | 1.08 | 1.02 | 1.01 |
-| f at 0 / 100 mV, MHz | 138.3 / 116.7 | 66.9 / 52.6 | 200.4 / 172.6 | 110.1 / 91.9 | 143.6 / 121.4 |
+| its spread over 0 to 100 mV, % | 0.17 | 0.47 | 0.73 | 0.35 | 0.14 |
+| HOLD's relative change over V(RS)'s at 50 mV | 0.99 | 1.00 | 1.07 | 1.02 | 1.01 |
+| f at 0 / 100 mV, MHz | 138.2 / 116.5 | 66.9 / 52.6 | 200.8 / 173.1 | 109.8 / 91.8 | 143.9 / 121.7 |
 | bias core current, uA | 4.68 | 3.51 | 6.14 | 4.35 | 4.99 |
 
-The spread at fast comes from its 70 and 90 mV runs, whose V(RS) and VIV tops are about 2 % low
-against their neighbours while HOLD - VZ falls smoothly with the others; this has not been
-analysed. The levels of the blocks at the crossings of process, supply and temperature are in
+The levels of the blocks at the crossings of process, supply and temperature are in
 `doc/crossings.rst`.
 
 ## Blocks
@@ -219,7 +209,7 @@ in `signoff/pending`.
 
 ```
 make              # netlists, layouts, then the whole circuit at tt with its logic
-make test         # unit tests, the logic testbench, the layout rules, signoff run on every configuration
+make -j3 test     # unit tests, the logic testbench, the layout rules, signoff run on every configuration
 make calibrate    # cal/kcal.inc (k and the supply correction) from the cal bench at tt
 python3 scripts/calibrate.py --reuse   # the same from the last cal run's log, while that run is voided
 make blocks CORNER=slow      # the block benches of benches/blocks.toml at one corner
@@ -232,8 +222,8 @@ python3 scripts/cost_table.py build/signoff/kalagewatch/spec chan read ripple ca
 ```
 
 `make` prints the fresh count, the 50 mV aged count, delta and the counted shift per mV.
-`.ci/run` installs the Python packages, builds from the sources and runs `make test`, then prints
-`signoff/pending`.
+`.ci/run` installs the Python packages, builds from the sources and runs `make -j3 test`, so the
+sign-off starts beside the unit tests, then prints `signoff/pending`.
 
 ## Benches
 
@@ -262,11 +252,11 @@ node of the circuit.
 |---|---|---|
 | chan | shifts 0 to 100 mV in 10 mV steps | shift20, monotonic |
 | read | the die's calibration at 27 C and 1.20 V, then 0 and 50 mV (and 5 mV at 27 C) at the run's supply and temperature; 8 mismatch samples at tt | read50, read50_corners, read5 |
-| ripple | 20 mV, 10 MHz on VDDM at four phases referred to the cells' flip and one at zero amplitude (the bench's floor), f counted over exactly one ripple period, against a quarter of a 20 mV shift's change | ripple |
+| ripple | < 5 mV | missed: 6.46 tt, 6.49 slow, 5.40 fast, 6.43 sf, 5.83 fs against a quarter of a 20 mV run's change, f counted over exactly one ripple period; the bench's own floor (one phase at zero amplitude) 0.00, 0.08, 0.00, 0.41, 0.00 mV | all | open | CI of 6f91e25 |
 | hdr | normal write of ~P into all 16 cells with test low | header_drop |
 | power | one measurement by phases, averaged over the product's sequence with a 2000-cycle window | measure_current |
 | leak | the gated state after a measurement, per block from a transient | gated_leakage |
-| top | whole circuit with kw_ctrl in Icarus through d_cosim: P written and read, fresh, then 50 mV aged with the fresh count loaded, ~P read back, P restored and read | function_typical, function_corners |
+| top | whole circuit with kw_ctrl in Icarus through d_cosim: P written and read, fresh, then 50 mV aged with the fresh count loaded, ~P read back | function_typical, function_corners |
 | pkd_loop | loop gain of kw_pkd biased by kw_bias, charger current and VIV swept | peak_loop_stability |
 | start | fast and slow supply ramps, VDDA after VDDM, an enable toggle, each output into its real consumer | bias_startup |
 | droop | kw_pkd alone holding over the 40 us window | pkd_droop (the project's own) |
