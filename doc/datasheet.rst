@@ -67,10 +67,11 @@ The document "Uneven aging" gives the other cases.
 The factor k changes with process, because the array-supply step also moves the unaged
 opposite pull-up, the driven bit line and the access device. The cal bench at each corner's
 process, at 27 C with both supplies at 1.20 V, under the channel's step control, gives the
-table below: the tt column is the cal run of ``make calibrate``, which wrote the committed k, and
-of the clean-clone CI of 128e4e2, which gave the same figures; the other four are ``signoff sim
-signoff/kalagewatch.toml cal --corner slow,fast,sf,fs --at supply_runs=0`` on the benches of
-128e4e2 (extracted kw_ivs and kw_pkd). signoff gives no figure for those four, because the deck
+table below: the tt column is the cal run at tt of 6f91e25, from which ``make calibrate`` wrote the
+committed k, and which the clean-clone CI of 6f91e25 repeated with the same figures; the other
+four are ``signoff sim signoff/kalagewatch.toml cal --corner slow,fast,sf,fs --at
+supply_runs=0`` on the benches of 128e4e2, with gear integration, and were not run again
+(extracted kw_ivs and kw_pkd in all). signoff gives no figure for those four, because the deck
 sets 27 C against each corner's own temperature; their figures were read from the runs' logs with
 ``scripts/kwmeas.py``'s sensitivity, the formula of ``scripts/post_cal.py``. None of the five
 stopped.
@@ -85,35 +86,34 @@ stopped.
      - sf
      - fs
    * - f at 0 mV, MHz
-     - 138.28
+     - 138.16
      - 95.23
      - 193.99
      - 142.72
      - 130.74
    * - Shift sensitivity, %/mV
-     - 0.1546
+     - 0.1561
      - 0.1675
      - 0.1489
      - 0.1418
      - 0.1689
    * - Array-supply sensitivity, %/mV
-     - 0.2256
+     - 0.2276
      - 0.2440
      - 0.2165
      - 0.2234
      - 0.2315
    * - k
-     - 0.685
+     - 0.686
      - 0.686
      - 0.688
      - 0.635
      - 0.730
 
-The committed k is the typical one, so a die at the sf process reads 7.3 % low and one at the fs
+The committed k is the typical one, so a die at the sf process reads 7.4 % low and one at the fs
 process 6.5 % high, while ss and ff read within 0.4 %. The spread is larger than the plan's
 5 %. The read bench judges the result at every corner (read50_corners): at sf a 50 mV shift
-reads 46.4 mV at -20 C and 47.2 mV at 85 C (46.5 mV at 27 C from the log of a run that signoff
-voided at a cell's flip), at fs 51.5 to 54.1 mV (clean-clone CI of 128e4e2).
+reads 46.3 to 46.6 mV over -20 to 85 C, at fs 51.2 to 53.1 mV (clean-clone CI of 6f91e25).
 On the chain before kw_pkd's loop-margin repair, a k fitted over the five corners on the die's
 own sensitivity to a 30 mV step up of VDDA held the corners within 4.3 % but missed tt mismatch
 samples by up to 19 %, so the single typical k is kept.
@@ -177,10 +177,10 @@ the window. The other corners were not run.
 
 A reading holds four counts, each with a capture of its own: N0 and NV of the calibration, the
 stored fresh count and the aged count. The fresh and aged counts enter ``delta / fresh`` directly.
-N0 and NV enter through S_V, and the 30 mV step changes f by 6.8 % at tt (0.2256 %/mV), so their
+N0 and NV enter through S_V, and the 30 mV step changes f by 6.8 % at tt (0.2276 %/mV), so their
 relative noise enters S_V about 15 times larger. To first order, with every count carrying the
 3.06 mV of the table above and the captures independent, the fresh and aged counts give sqrt(2) x
-3.06 = 4.3 mV rms. S_V carries sqrt(2) x 3.06 mV x k / 30 mV = 9.9 % rms, with k = 0.685, and that
+3.06 = 4.3 mV rms. S_V carries sqrt(2) x 3.06 mV x k / 30 mV = 9.9 % rms, with k = 0.686, and that
 term grows with the shift that is read. S_V and k are those of the cal run of ``make calibrate``
 (Calibration and reading).
 

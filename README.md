@@ -146,9 +146,9 @@ Each from its own make target, outside the sign-off configuration:
   cell at 100 mV reads 30.0 mV, four 89.6 mV; a reading is the shift of the row's weakest
   pull-ups, not their mean.
 - k per process at 27 C (`signoff sim` of cal at slow, fast, sf and fs with `--at
-  supply_runs=0` on the benches of 128e4e2, read from its logs; tt from `make calibrate` and the
-  CI run): 0.685 tt, 0.686 ss, 0.688 ff, 0.635 sf, 0.730 fs (doc/datasheet.rst); the committed
-  typical k reads an sf die 7.3 % low and an fs die 6.5 % high, beyond the plan's 5 %, which
+  supply_runs=0` on the benches of 128e4e2, read from its logs; tt from the cal run of 6f91e25):
+  0.686 tt, 0.686 ss, 0.688 ff, 0.635 sf, 0.730 fs (doc/datasheet.rst); the committed typical k
+  reads an sf die 7.4 % low and an fs die 6.5 % high, beyond the plan's 5 %, which
   `read50_corners` judges.
 
 ## Levels
