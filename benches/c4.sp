@@ -7,8 +7,7 @@ set num_threads=1
 save v(temp_now)
 
 .include $ROOT/benches/kw_drawn.ctl
-let t_first_stop = t_win_cs + 70e-9
-set t_stop = "$&t_first_stop"
+.include $ROOT/benches/kw_first_stop.ctl
 
 * read the drawn offsets of the pull-ups that ~P stresses
 let other = vector(16)

@@ -15,8 +15,7 @@ set num_threads=1
 .include $ROOT/benches/kw_save.ctl
 
 .include $ROOT/benches/kw_drawn.ctl
-let t_first_stop = t_win_cs + 70e-9
-set t_stop = "$&t_first_stop"
+.include $ROOT/benches/kw_first_stop.ctl
 
 * the die's 27 C, 1.20 V conditions whatever the corner's own
 alterparam vdd = $&vcal_cs

@@ -14,8 +14,7 @@ save v(temp_now)
 .include $ROOT/benches/kw_drawn.ctl
 let vdda_run = vdda_cs
 echo "vdda_run_v = $&vdda_run"
-let t_first_stop = t_win_cs + 70e-9
-set t_stop = "$&t_first_stop"
+.include $ROOT/benches/kw_first_stop.ctl
 
 * fresh and aged at the run's supply and temperature
 set shift = 0

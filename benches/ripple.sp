@@ -17,16 +17,12 @@ set t_stop = "$&t_span"
 
 * run with a quiet supply and no shift; the cells' flip marks the capture
 set tag = quiet
-.include $ROOT/benches/kw_tran.ctl
-.include $ROOT/benches/kw_flips.ctl
-let ibias_ua = 1e6 * abs(@n.xtop.xmon.xbias.xmn1.nsg13_lv_nmos[ids])
-echo "ibias_{$tag}_ua = $&ibias_ua"
+.include $ROOT/benches/kw_ripple_run.ctl
 meas tran vrs_top max v(vrs) from=$&t_twr_cs to=$&t_twr_end_cs
 let vrs_half = 0.5 * vrs_top
 meas tran t_cap when v(vrs)=vrs_half fall=1 from=$&t_twr_cs
 let t_cap_ns = 1e9 * t_cap
 echo "t_cap_ns = $&t_cap_ns"
-wrdata {$tag}.txt v(vco_out)
 let vdd_now = v(vddm)[0]
 echo "vddm_v = $&vdd_now"
 let phase_ref = -360 * ripple_freq_cs * t_cap
@@ -38,11 +34,7 @@ foreach phase 0 90 180 270
   let phase_now = $phase_ref + $phase
   alter @vripple[sin] = [ 0 $&ripple_amp_cs $&ripple_freq_cs 0 0 $&phase_now ]
   set tag = ripple{$phase}
-  .include $ROOT/benches/kw_tran.ctl
-  .include $ROOT/benches/kw_flips.ctl
-  let ibias_ua = 1e6 * abs(@n.xtop.xmon.xbias.xmn1.nsg13_lv_nmos[ids])
-  echo "ibias_{$tag}_ua = $&ibias_ua"
-  wrdata {$tag}.txt v(vco_out)
+  .include $ROOT/benches/kw_ripple_run.ctl
   destroy all
 end
 
@@ -52,11 +44,7 @@ end
 let phase_now = $phase_ref + 90
 alter @vripple[sin] = [ 0 0 $&ripple_freq_cs 0 0 $&phase_now ]
 set tag = zero90
-.include $ROOT/benches/kw_tran.ctl
-.include $ROOT/benches/kw_flips.ctl
-let ibias_ua = 1e6 * abs(@n.xtop.xmon.xbias.xmn1.nsg13_lv_nmos[ids])
-echo "ibias_{$tag}_ua = $&ibias_ua"
-wrdata {$tag}.txt v(vco_out)
+.include $ROOT/benches/kw_ripple_run.ctl
 destroy all
 
 * run a quiet supply with a 20 mV shift
@@ -68,11 +56,7 @@ set shift = 20
 echo "ripple_shift_mv = $shift"
 .include $ROOT/benches/kw_age.ctl
 set tag = shifted
-.include $ROOT/benches/kw_tran.ctl
-.include $ROOT/benches/kw_flips.ctl
-let ibias_ua = 1e6 * abs(@n.xtop.xmon.xbias.xmn1.nsg13_lv_nmos[ids])
-echo "ibias_{$tag}_ua = $&ibias_ua"
-wrdata {$tag}.txt v(vco_out)
+.include $ROOT/benches/kw_ripple_run.ctl
 echo "t_win_s = $&t_win_cs"
 .endc
 .end

@@ -13,8 +13,7 @@ save v(temp_now)
 .include $ROOT/benches/kw_drawn.ctl
 let vdda_run = vdda_cs
 echo "vdda_run_v = $&vdda_run"
-let t_first_stop = t_win_cs + 70e-9
-set t_stop = "$&t_first_stop"
+.include $ROOT/benches/kw_first_stop.ctl
 
 * Cells are picked by the side of their stressed pull-up, because the word line is one node
 * and the 16 cells are alike. P stresses the left pull-up in cells 2 3 4 5 9 11 12 14 and the

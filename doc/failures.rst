@@ -884,3 +884,21 @@ sign-off starts beside the unit tests. None of these three was measured in a who
 Removing 56 devices moves ngspice's draw of mismatch for the devices that follow them, so every
 mismatch sample of read is another die than before this change, and its figures cannot be
 compared sample by sample with earlier runs.
+
+The flow bench stopped under ``make -j3 test``
+----------------------------------------------
+
+CI's run of 852422a ended in SIGNOFF FAIL after 6562 s: the flow bench printed no figures, so
+flow_setup, flow_hold and flow_violations had no value, while every other failed row was pending.
+The clean-clone ``.ci/run`` of the same commit showed the cause in the flow's floorplan log:
+``No rule to make target .../2_1_floorplan.sdc, needed by .../2_floorplan.sdc``. Since 1775772
+``.ci/run`` runs ``make -j3 test``; make exports ``-j3`` and its job server in MAKEFLAGS, signoff
+and ``scripts/flow_bench.py`` pass the environment on, and the stock flow's Makefile then runs
+its floorplan stage in parallel, which it does not support. ``signoff sim`` of the flow bench
+from inside ``make -j3`` stopped the same way on 852422a.
+
+Fix: ``scripts/flow_bench.py`` runs the stock flow without MAKEFLAGS, MFLAGS and MAKELEVEL, so
+its stages run as they do from a shell. The same ``signoff sim`` from inside ``make -j3`` then
+read setup slack 0.438 ns, hold slack 0.1199 ns and 0 violations, the figures of the flow run
+alone. The clean-clone run of 1775772 had been stopped after 3 minutes, before the flow started,
+so this was not seen before CI.

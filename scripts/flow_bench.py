@@ -75,8 +75,13 @@ def main():
     reports = work / "reports" / PLATFORM / DESIGN / "base"
     logs = work / "logs" / PLATFORM / DESIGN / "base"
 
-    # Yosys's abc can hang on a long temporary path, so TMPDIR is kept short.
-    env = dict(os.environ, TMPDIR="/tmp")
+    # Yosys's abc can hang on a long temporary path, so TMPDIR is kept short. The stock flow's
+    # Makefile runs its stages one after another: under `make -j3 test` the parallel flags and
+    # job server reach it through MAKEFLAGS, and its floorplan stage then stops on a missing
+    # intermediate (2_1_floorplan.sdc), so the flow gets a make of its own.
+    env = {name: value for name, value in os.environ.items()
+           if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    env["TMPDIR"] = "/tmp"
     make = ["make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
             f"WORK_HOME={work}", f"NUM_CORES={threads}"]
     say(f"building in {work} with {threads} threads")

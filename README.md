@@ -233,8 +233,9 @@ The benches are plain ngspice decks in `benches/`, run by `signoff` at the five 
 through kit buffers (the sixteen data pins, which hold still after 30 ns, through one buffer for
 each level of P), and these control files: `kw_drawn.ctl` reads the stressed pull-ups' drawn
 `delvto`, `kw_age.ctl` sets it to the drawn value plus the shift, `kw_measure.ctl` runs one
-measurement, `kw_tran.ctl` its transient and `kw_flips.ctl` the flip check. Each run first
-writes P with a normal write, checks that the test write flipped all 16 cells, prints V(RS), VIV
+measurement, `kw_tran.ctl` its transient, `kw_flips.ctl` the flip check, `kw_first_stop.ctl`
+the stop of a bench's first transient and `kw_ripple_run.ctl` one run of the ripple bench.
+Each run first writes P with a normal write, checks that the test write flipped all 16 cells, prints V(RS), VIV
 and HOLD at the capture, the held fraction and the bias current, and takes f as the mean over
 two VCO periods from the window's second rising edge. `scripts/kwmeas.py` holds the
 measurement code and `tests/` its tests.
