@@ -48,8 +48,8 @@ let ibias_ua = 1e6 * abs(@n.xtop.xmon.xbias.xmn1.nsg13_lv_nmos[ids])
 echo "ibias_{$tag}_ua = $&ibias_ua"
 
 * mean frequency over 2 periods from the second rising edge in the window; size the next run
-* from it. Two periods read f within 0.025 % of four (ripple bench's quiet, shifted and zero-
-* amplitude runs at every corner), and 5 periods of this run's f still hold four rising edges
+* from it. Two periods read f within 0.035 % of four (ripple bench's quiet, shifted and zero-
+* amplitude runs at every corner, trapezoidal integration, clean-clone CI of 3079ea0), and 5 periods of this run's f still hold four rising edges
 * after a 20 % fall of f (the largest fall from one run to the next is 15.4 %, read at fs, -20 C,
 * from the 50 mV run to the 27 C calibration). The ring has run one clk cycle (2.75 periods at
 * tt) when the window opens; its periods after the release read +2.6, +0.5, +0.1 and +0.04 %

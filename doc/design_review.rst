@@ -229,7 +229,8 @@ covering run is not built yet, the item is listed in ``signoff/pending``.
        first run stopped 70 ns and later runs 5 periods into the window, the ripple floor at
        one phase, top without its write and read of P after the measurement, and cal's row
        before the loop benches' (``doc/failures.rst``, "CI over its 120 minutes on a slower
-       machine"). CI still takes longer than 45 minutes (``ci_time`` in ``signoff/pending``).
+       machine"). CI still takes longer than 45 minutes (108 minutes in the clean-clone run of
+       3079ea0, ``ci_time`` in ``signoff/pending``).
      - the cost table of the README, from the clean-clone CI run
    * - R33
      - Every channel figure is taken from the held value, which moved with the step control

@@ -858,7 +858,9 @@ Its convergence through the flips is recorded in ``doc/convergence.rst``.
 
 Besides these, f is taken over two VCO periods from the window's second rising edge instead of
 four. Over the ripple bench's quiet, 20 mV and zero-amplitude runs at every corner (CI of
-aaa3c39), two periods read f within 0.025 % of four, and eight within 0.02 % of four. Each
+aaa3c39, gear integration), two periods read f within 0.025 % of four, and eight within 0.02 % of
+four; on the same runs with trapezoidal integration (clean-clone CI of 3079ea0) two periods read
+within 0.035 % of four (sf's zero-amplitude run; the other fourteen within 0.027 %). Each
 run's first transient stops 70 ns into the window (the fourth edge comes at most 60 ns in at
 the slowest fresh run, 66.9 MHz) and later ones 5 periods of the last f into it, which hold
 four edges after a 20 % fall (the largest fall from one transient to the next in the read
@@ -901,4 +903,5 @@ Fix: ``scripts/flow_bench.py`` runs the stock flow without MAKEFLAGS, MFLAGS and
 its stages run as they do from a shell. The same ``signoff sim`` from inside ``make -j3`` then
 read setup slack 0.438 ns, hold slack 0.1199 ns and 0 violations, the figures of the flow run
 alone. The clean-clone run of 1775772 had been stopped after 3 minutes, before the flow started,
-so this was not seen before CI.
+so this was not seen before CI. The clean-clone ``.ci/run`` of 3079ea0, with the fix, exited 0 in
+108 minutes; its flow bench ran under ``make -j3 test`` in 316 s and read the same three figures.

@@ -30,41 +30,41 @@ array supply, and a shift is read as `-(delta / fresh) / (k x S_V x r(VDDA))`; t
 
 Every figure below is from a simulation with kw_ivs and kw_pkd as extracted from their layouts
 and the other blocks as schematics with estimated wire loads. The last column names the run.
-"CI of 6f91e25" is the sign-off run inside the clean-clone `.ci/run` of 6f91e25 (empty HOME,
-CI=true, 8 cores), which exited 0 in 122 minutes: kalagewatch SIGNOFF OPEN (16 of 22 spec items
+"CI of 3079ea0" is the sign-off run inside the clean-clone `.ci/run` of 3079ea0 (empty HOME,
+CI=true, 8 cores), which exited 0 in 108 minutes: kalagewatch SIGNOFF OPEN (16 of 22 spec items
 passed, every failure on the pending list, both planted faults caught), kw_ivs and kw_pkd SIGNOFF
-PASS. The commit after it drops the whole-circuit bench's write and read of P after the
-measurement and reorders the runs, which changes no figure below but the run time. Rows marked open are in
+PASS. Every figure it gave is the one the clean-clone CI of 6f91e25 gave, on the benches before
+top dropped its write and read of P after the measurement. Rows marked open are in
 `signoff/pending` with their reason. The transients carry no device noise, so read50,
 read50_corners and read5 give a reading's error without its noise, which is estimated from
 `.noise` under "Records outside CI". Where signoff voided a run because a transient stopped at a
 cell's flip, the figure given is read from that run's log, where the bench's own rerun of the
-transient went through, and it is marked so. The mismatch samples of 6f91e25 are other dies than
+transient went through, and it is marked so. The mismatch samples since 6f91e25 are other dies than
 those of earlier runs (`doc/failures.rst`, "CI over its 120 minutes on a slower machine").
 
 | Row | Limit | Result | Corners | Status | Run |
 |---|---|---|---|---|---|
-| shift20 | >= 1 % | 3.12 tt, 4.10 slow, 2.73 fast, 3.09 fs; 3.22 sf from the log of its voided run | all | open (voided at sf) | CI of 6f91e25 |
-| monotonic | >= 0 % | smallest 10 mV step 1.51 tt, 1.98 slow, 1.34 fast, 1.51 fs; 1.57 sf from its log | all | open (voided at sf) | CI of 6f91e25 |
-| read50 | <= 15 mV | 0.42 to 3.48 mV in the 19 runs measured (worst -20 C sample 8); 1.17 mV from the log of 27 C sample 1; sample 4 at every temperature and sample 1 at 85 C have no figure (their fresh run stops in the bench's rerun too); noiseless transients | tt, 8 samples, -20/27/85 C | open (5 of 24 runs voided) | CI of 6f91e25 |
-| read50_corners | <= 15 mV | 1.00 to 4.63 mV in all 12 runs (worst slow -20 C) | slow, fast, sf, fs at -20/27/85 C | met | CI of 6f91e25 |
-| read5 (stretch) | <= 2 mV | 0.15 to 0.36 mV in the six samples measured; 0.02 mV from sample 1's log, none for sample 4; noiseless transients, while the reading noise of a 5 mV reading, 4.4 mV rms (make noise on c00b5d0), exceeds the 2 mV | tt 27 C, 8 samples | printed | CI of 6f91e25 |
-| ripple | < 5 mV | missed: 6.46 tt, 6.49 slow, 5.40 fast, 6.43 sf, 5.83 fs against a quarter of a 20 mV run's change, f counted over exactly one ripple period; the bench's own floor (one phase at zero amplitude) 0.00, 0.08, 0.00, 0.41, 0.00 mV | all | open | CI of 6f91e25 |
-| header_drop | <= 10 mV | 1.02 mV | slow, 85 C | met | CI of 6f91e25 |
-| measure_current | <= 400 uA | 214.5 uA over the product's sequence (logic not counted) | tt | met | CI of 6f91e25 |
-| gated_leakage | <= 50 nA | 22.2 nA | fast, 85 C | met | CI of 6f91e25 |
-| function_typical | >= 0.05 %/mV | 0.136 %/mV (fresh 44, aged 41 in a 16-cycle window) | tt | met | CI of 6f91e25 |
-| function_corners | 0 failures | 0 at every corner (fresh 21 to 65, delta -2 to -5; P read back before the measurement and ~P after it) | all | met | CI of 6f91e25 |
-| peak_loop_stability | >= 45 deg | 59.8 tt, 64.4 slow, 51.4 fast, 61.2 sf, 54.2 fs | all | met | CI of 6f91e25 |
-| ivs_loop_stability (own) | >= 45 deg | 77.3 to 77.9 (worst fast), kw_ivs extracted, 0 to 550 uA | all | met | CI of 6f91e25 |
-| vco_loop_stability (own) | >= 45 deg | 49.8 tt, 48.0 slow, 54.7 fast, 48.4 sf, 52.2 fs, HOLD - VZ 0 to 200 mV | all | met | CI of 6f91e25 |
-| bias_startup | >= 1 uA | 1.25 to 2.75 uA (worst slow) | all | met | CI of 6f91e25 |
-| pkd_droop (own) | <= 1 mV | 0.28 fast, 0.09 fs | fast, fs at 85 C | met | CI of 6f91e25 |
-| cal_fresh (own) | <= 2 % | k = 0.685533 and the supply correction (1.144 at 1.08 V, 0.890 at 1.32 V) from `make calibrate` (committed in 6f91e25); the CI's cal run moves k by 0.0 % | tt | met | CI of 6f91e25 |
-| logic_reset | 0 unknown | 0 | - | met | CI of 6f91e25 |
-| flow_setup / flow_hold / flow_violations | >= 0 / >= 0 / 0 | 0.438 ns / 0.120 ns / 0 | slow and fast libraries | met | CI of 6f91e25 |
-| kw_ivs (kw_ivs.toml) | DRC, LVS, 1.70 <= G <= 1.78 | 0 errors, match, G 1.732 to 1.745 (extracted) | tt, slow, fast | met | CI of 6f91e25 |
-| kw_pkd (kw_pkd.toml) | DRC, LVS, capture within 3 % | 0 errors, match, 0.90 to 1.10 % (extracted) | tt, slow, fast | met | CI of 6f91e25 |
+| shift20 | >= 1 % | 3.12 tt, 4.10 slow, 2.73 fast, 3.09 fs; 3.22 sf from the log of its voided run | all | open (voided at sf) | CI of 3079ea0 |
+| monotonic | >= 0 % | smallest 10 mV step 1.51 tt, 1.98 slow, 1.34 fast, 1.51 fs; 1.57 sf from its log | all | open (voided at sf) | CI of 3079ea0 |
+| read50 | <= 15 mV | 0.42 to 3.48 mV in the 19 runs measured (worst -20 C sample 8); 1.17 mV from the log of 27 C sample 1; sample 4 at every temperature and sample 1 at 85 C have no figure (their fresh run stops in the bench's rerun too); noiseless transients | tt, 8 samples, -20/27/85 C | open (5 of 24 runs voided) | CI of 3079ea0 |
+| read50_corners | <= 15 mV | 1.00 to 4.63 mV in all 12 runs (worst slow -20 C) | slow, fast, sf, fs at -20/27/85 C | met | CI of 3079ea0 |
+| read5 (stretch) | <= 2 mV | 0.15 to 0.36 mV in the six samples measured; 0.02 mV from sample 1's log, none for sample 4; noiseless transients, while the reading noise of a 5 mV reading, 4.4 mV rms (make noise on c00b5d0), exceeds the 2 mV | tt 27 C, 8 samples | printed | CI of 3079ea0 |
+| ripple | < 5 mV | missed: 6.46 tt, 6.49 slow, 5.40 fast, 6.43 sf, 5.83 fs against a quarter of a 20 mV run's change, f counted over exactly one ripple period; the bench's own floor (one phase at zero amplitude) 0.00, 0.08, 0.00, 0.41, 0.00 mV | all | open | CI of 3079ea0 |
+| header_drop | <= 10 mV | 1.02 mV | slow, 85 C | met | CI of 3079ea0 |
+| measure_current | <= 400 uA | 214.5 uA over the product's sequence (logic not counted) | tt | met | CI of 3079ea0 |
+| gated_leakage | <= 50 nA | 22.2 nA | fast, 85 C | met | CI of 3079ea0 |
+| function_typical | >= 0.05 %/mV | 0.136 %/mV (fresh 44, aged 41 in a 16-cycle window) | tt | met | CI of 3079ea0 |
+| function_corners | 0 failures | 0 at every corner (fresh 21 to 65, delta -2 to -5; P read back before the measurement and ~P after it) | all | met | CI of 3079ea0 |
+| peak_loop_stability | >= 45 deg | 59.8 tt, 64.4 slow, 51.4 fast, 61.2 sf, 54.2 fs | all | met | CI of 3079ea0 |
+| ivs_loop_stability (own) | >= 45 deg | 77.3 to 77.9 (worst fast), kw_ivs extracted, 0 to 550 uA | all | met | CI of 3079ea0 |
+| vco_loop_stability (own) | >= 45 deg | 49.8 tt, 48.0 slow, 54.7 fast, 48.4 sf, 52.2 fs, HOLD - VZ 0 to 200 mV | all | met | CI of 3079ea0 |
+| bias_startup | >= 1 uA | 1.25 to 2.75 uA (worst slow) | all | met | CI of 3079ea0 |
+| pkd_droop (own) | <= 1 mV | 0.28 fast, 0.09 fs | fast, fs at 85 C | met | CI of 3079ea0 |
+| cal_fresh (own) | <= 2 % | k = 0.685533 and the supply correction (1.144 at 1.08 V, 0.890 at 1.32 V) from `make calibrate` (committed in 6f91e25); the CI's cal run moves k by 0.0 % | tt | met | CI of 3079ea0 |
+| logic_reset | 0 unknown | 0 | - | met | CI of 3079ea0 |
+| flow_setup / flow_hold / flow_violations | >= 0 / >= 0 / 0 | 0.438 ns / 0.120 ns / 0 | slow and fast libraries | met | CI of 3079ea0 |
+| kw_ivs (kw_ivs.toml) | DRC, LVS, 1.70 <= G <= 1.78 | 0 errors, match, G 1.732 to 1.745 (extracted) | tt, slow, fast | met | CI of 3079ea0 |
+| kw_pkd (kw_pkd.toml) | DRC, LVS, capture within 3 % | 0 errors, match, 0.90 to 1.10 % (extracted) | tt, slow, fast | met | CI of 3079ea0 |
 | model_agreement, logic_bench | | not built | | open | |
 
 The channel reads the row at every corner: over 0 to 100 mV the counted frequency falls 15.7 %
@@ -86,9 +86,9 @@ count's quantisation.
 
 ### Cost of CI
 
-The clean-clone `.ci/run` of 6f91e25 took 122 minutes on 8 cores, the sign-off's spec group
-7093 s of it, against the 30-minute aim, a 45-minute bar and CI's limit of 120 minutes, so
-`ci_time` stays open. The machine is slower than for the CIs before aaa3c39: the same channel
+The clean-clone `.ci/run` of 3079ea0 took 108 minutes on 8 cores, the sign-off's spec group
+6336 s of it, against the 30-minute aim and a 45-minute bar, so `ci_time` stays open; CI's limit
+is 120 minutes. The machine is slower than for the CIs before aaa3c39: the same channel
 transient takes 202 CPU-s where it took 88, and eight busy cores do the work of about five.
 Run times from the run folders (`python3 scripts/cost_table.py build/signoff/kalagewatch/spec
 chan read ripple cal top` after the run; each run's wall time with one thread, eight runs sharing
@@ -97,28 +97,30 @@ the cores), beside the clean-clone CI of aaa3c39 on the same machine (169 minute
 
 | Bench | Runs | Transients | Simulated, us | Run time, s (aaa3c39) | Longest run, s (aaa3c39) |
 |---|---|---|---|---|---|
-| chan | 5 | 56 | 170.0 | 7587 (10873) | 1595 (2467) |
-| read | 36 | 153 | 466.5 | 24917 (34960) | 1006 (1398) |
-| ripple | 5 | 35 | 108.5 | 6348 (11232) | 1472 (2758) |
-| cal | 1 | 7 | 21.2 | 1095 (1342) | 1095 (1342) |
-| top | 5 | 10 | 40.0 | 8726 (10222) | 2198 (2526) |
+| chan | 5 | 56 | 170.0 | 7129 (10873) | 1496 (2467) |
+| read | 36 | 153 | 466.5 | 23540 (34960) | 927 (1398) |
+| ripple | 5 | 35 | 108.5 | 5150 (11232) | 1256 (2758) |
+| cal | 1 | 7 | 21.2 | 885 (1342) | 885 (1342) |
+| top | 5 | 10 | 40.0 | 6917 (10222) | 1751 (2526) |
 
-The benches of 6f91e25 integrate with the trapezoidal rule and hold the step through the flips
+The benches since 6f91e25 integrate with the trapezoidal rule and hold the step through the flips
 with a 250 MHz sine (20 % fewer Newton iterations a channel transient than gear with 125 MHz),
 drive the sixteen data pins through two kit buffers (56 of about 800 MOS devices fewer), take f
 over two VCO periods (a later transient runs 7.75 periods of ring instead of 11.25, and a run's
 first transient stops 70 ns into the window instead of 100), and run the ripple bench's floor at
 one phase (seven transients a corner instead of ten). `doc/failures.rst`, "CI over its 120
 minutes on a slower machine", has the profile of a transient by phase and every candidate tried.
-signoff starts the runs in the order of the specification's rows, so top's runs, two transients
-each, and cal start last and set the run's end: in the run of 6f91e25 everything else had ended
-by 5930 s, while top at fs ran from 5119 to 7090 s and cal from 5894 to 6990 s. The commit after
-6f91e25 drops the whole-circuit bench's write and read of P after the measurement (66886
-Newton iterations a transient at tt instead of 71319), puts the calibration's row before the
-loop benches' rows, so that cal starts before them, and lets `.ci/run` start the sign-off beside
-the unit tests (`make -j3 test`). No whole CI ran on it; top ran at tt alone (fresh 44, aged 41,
-0 errors). Every chan, read and
-ripple transient checks that the test write flipped all 16 cells and prints the bias current it
+The whole-circuit bench no longer writes and reads P after the measurement (66886 Newton
+iterations a transient at tt instead of 71319), the calibration's row comes before the loop
+benches' rows, so that cal starts before them, and `.ci/run` starts the sign-off beside the unit
+tests (`make -j3 test`). signoff starts the runs in the order of the specification's rows, so
+top's runs, two transients each, start last and set the run's end: in the run of 3079ea0, counted
+from the start of `.ci/run`, cal ran to 5968 s and top at fs from 4737 to 6344 s. The 122 minutes
+of 6f91e25's clean-clone run include one or two other ngspice runs beside it for about 70 of its
+minutes; the run of 3079ea0 had one other (ripple at tt through `signoff sim`) beside it for its
+first 20 minutes. CI's own run of 852422a took 6562 s and failed at the flow bench
+(`doc/failures.rst`, "The flow bench stopped under make -j3 test"). Every chan, read and ripple
+transient checks that the test write flipped all 16 cells and prints the bias current it
 ran with; the CI's notes say that an operating point of chan, one of read and one of ripple were
 reached only through ngspice's transient fallback.
 
@@ -153,7 +155,7 @@ Each from its own make target, outside the sign-off configuration:
 
 ## Levels
 
-The whole channel at 0 mV of aging (chan, CI of 6f91e25, extracted kw_ivs and kw_pkd; sf from
+The whole channel at 0 mV of aging (chan, CI of 3079ea0, extracted kw_ivs and kw_pkd; sf from
 the log of its run, voided at 40 mV):
 
 | Quantity | tt | slow | fast | sf | fs |
@@ -253,7 +255,7 @@ node of the circuit.
 |---|---|---|
 | chan | shifts 0 to 100 mV in 10 mV steps | shift20, monotonic |
 | read | the die's calibration at 27 C and 1.20 V, then 0 and 50 mV (and 5 mV at 27 C) at the run's supply and temperature; 8 mismatch samples at tt | read50, read50_corners, read5 |
-| ripple | < 5 mV | missed: 6.46 tt, 6.49 slow, 5.40 fast, 6.43 sf, 5.83 fs against a quarter of a 20 mV run's change, f counted over exactly one ripple period; the bench's own floor (one phase at zero amplitude) 0.00, 0.08, 0.00, 0.41, 0.00 mV | all | open | CI of 6f91e25 |
+| ripple | a quiet run, four runs with 20 mV at 10 MHz on VDDM at phases referred to the capture, one at zero amplitude, and a quiet 20 mV shift | ripple |
 | hdr | normal write of ~P into all 16 cells with test low | header_drop |
 | power | one measurement by phases, averaged over the product's sequence with a 2000-cycle window | measure_current |
 | leak | the gated state after a measurement, per block from a transient | gated_leakage |
