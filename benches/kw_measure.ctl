@@ -49,9 +49,10 @@ echo "ibias_{$tag}_ua = $&ibias_ua"
 
 * mean frequency over 2 periods from the second rising edge in the window; size the next run
 * from it. Two periods read f within 0.035 % of four (ripple bench's quiet, shifted and zero-
-* amplitude runs at every corner, trapezoidal integration, clean-clone CI of 3079ea0), and 5 periods of this run's f still hold four rising edges
-* after a 20 % fall of f (the largest fall from one run to the next is 15.4 %, read at fs, -20 C,
-* from the 50 mV run to the 27 C calibration). The ring has run one clk cycle (2.75 periods at
+* amplitude runs at every corner, trapezoidal integration, clean-clone CI of 3079ea0), and
+* 5 periods of this run's f still hold four rising edges after a 20 % fall of f (the largest
+* fall from one run to the next is 15.4 %, read at fs, -20 C, from the 50 mV run to the 27 C
+* calibration). The ring has run one clk cycle (2.75 periods at
 * tt) when the window opens; its periods after the release read +2.6, +0.5, +0.1 and +0.04 %
 * against the steady f and then stay within 0.03 % (read deck, tt, 27 C, 46 periods), so the
 * periods from the second edge are steady. From the first edge, a fresh and an aged run read
